@@ -96,4 +96,11 @@ xibp_fast_switch ibp_fast_casc fast ibp_fast VSS sg13_lv_nmos w=4.2u l=0.13u ng=
 xibp_fast_casc IBP casc_n ibp_fast_casc VSS sg13_lv_nmos w=9.8u l=0.5u ng=2 ad=1.862p as=3.332p pd=10.56u ps=20.96u $ 14x xibp_unit_casc
 xibp_fast_clear ibp_fast_casc EN_BUF VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as xibp_unit_clear
 
+* Hold the folded-stage biases
+* The fast mirror fingers idle with their drains at VDD, so switching them in
+* dumps about 80 fC into IBC and IBN. Without these capacitors IBC jumps from
+* 0.37 to 1.0 V, stage 1 collapses, and VDD - VSSR peaks 47 mV for 10 ns.
+xhold_ibn IBN VSS cap_cmim w=36.5u l=36.5u $ 2 pF, VSS-referred like the sink gates
+xhold_ibc IBC VSS cap_cmim w=36.5u l=36.5u $ 2 pF, VSS-referred like the cascode gates
+
 .ends bias_reference

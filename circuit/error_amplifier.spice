@@ -4,32 +4,38 @@
 
 * bias diodes
 xmbp IBP IBP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ tail unit, 10 uA
-xmbn IBN IBN VSS VSS sg13_lv_nmos w=4u l=2u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ two sink units, 10 uA
+xmbn IBN IBN VSS VSS sg13_lv_nmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=3.76u ps=7.36u $ two sink units, 10 uA
 xmbc IBC IBC VSS VSS sg13_lv_nmos w=1u l=3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ weak diode, folding node 0.2 to 0.3 V in fast mode
 
 * tail and input pair
-xmt tail IBP VDD VDD sg13_lv_pmos w=60u l=1u ng=15 ad=12p as=12p pd=70u ps=70u $ 15 units, 150 uA
-xm1 fold1 FB tail tail sg13_lv_pmos w=40u l=0.5u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u $ gm 0.75 mS at 75 uA, undegenerated
+xmt tail IBP VDD VDD sg13_lv_pmos w=80u l=1u ng=20 ad=16p as=16p pd=90u ps=90u $ 20 units, 200 uA
+xm1 fold1 FB tail tail sg13_lv_pmos w=40u l=0.5u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u $ 100 uA each, undegenerated
 xm2 fold2 VREF tail tail sg13_lv_pmos w=40u l=0.5u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u $ matches xm1
 
 * folding sinks
-xms1 fold1 IBN VSS VSS sg13_lv_nmos w=50u l=2u ng=25 ad=9.8p as=9.8p pd=61.8u ps=61.8u $ 25 units, 125 uA; long for matching
-xms2 fold2 IBN VSS VSS sg13_lv_nmos w=50u l=2u ng=25 ad=9.8p as=9.8p pd=61.8u ps=61.8u $ matches xms1
+xms1 fold1 IBN VSS VSS sg13_lv_nmos w=30u l=1u ng=30 ad=5.8p as=5.8p pd=43.8u ps=43.8u $ 30 units, 150 uA; L 1u keeps the folding pole high
+xms2 fold2 IBN VSS VSS sg13_lv_nmos w=30u l=1u ng=30 ad=5.8p as=5.8p pd=43.8u ps=43.8u $ matches xms1
 
 * cascodes
 xmc1 stage1 IBC fold1 VSS sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ 50 uA branch
 xmc2 mirror IBC fold2 VSS sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ matches xmc1
 
 * load mirror at VDD
-xmp2 mirror mirror VDD VDD sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u $ 50 uA; stage 1 output referred to VDD
-xmp1 stage1 mirror VDD VDD sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u $ matches xmp2
+xmp2 mirror mirror VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ 50 uA; W/L 40 for headroom, small for the mirror pole
+xmp1 stage1 mirror VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ matches xmp2
 
 * lag zero to VDD
-xcc1 stage1 zero cap_cmim w=70u l=70u $ Cc 2 x 7.35 pF
-xcc2 stage1 zero cap_cmim w=70u l=70u
-xrz1 zero eco VSS rppd w=1u l=12.6u b=0 $ Rz fast, 3.5 kohm with the switch
-xrz2 eco VDD VSS rppd w=1u l=19u b=0 $ added in eco mode, 8.5 kohm in all
+xcc1 stage1 zero cap_cmim w=63u l=63u $ Cc 2 x 5.95 pF
+xcc2 stage1 zero cap_cmim w=63u l=63u
+xrz1 zero eco VSS rppd w=1u l=20.3u b=0 $ Rz fast, 5.5 kohm with the switch, for light load
+xrz2 eco VDD VSS rppd w=1u l=28.8u b=0 $ added in eco mode, 13 kohm in all
 xmsw eco MODE_BAR VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ shorts xrz2 in fast mode, about 150 ohm
+
+* Lower Rz as the load grows
+* xmrt has no DC drop across it and sees the stage 2 gate drive, so it conducts
+* about gm5 / 40 and pulls Rz down to about 3 kohm at 10 mA, while Rz stays whole
+* at 0.5 mA. The light-load zero then sits low, and the heavy-load stage 1 pole high.
+xmrt zero stage1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ triode, tracks the stage 2 current
 
 * stage 2
 xm5 GATE stage1 VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u $ 400 uA at 10 mA load; small for the stage 1 pole
@@ -38,11 +44,5 @@ xm6 GATE GATE VSS VSS sg13_lv_nmos w=60u l=0.15u ng=12 ad=11.4p as=12.9p pd=64.5
 * enable clamps
 xmen1 stage1 EN_BUF VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ stage 2 off while disabled
 xmen2 GATE EN_BAR VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ pass gate to VSS while disabled
-
-* wire loads
-xwire_stage1 stage1 VSS cparasitic c=10f
-xwire_fb FB VSS cparasitic c=20f
-xwire_fold1 fold1 VSS cparasitic c=5f
-xwire_fold2 fold2 VSS cparasitic c=5f
 
 .ends error_amplifier
