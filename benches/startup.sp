@@ -4,16 +4,16 @@
 .param mode=1 iload=10m
 
 * supply ramp from power-off
-vdd vdd 0 pwl(0 0 1u 0 2u {vdd} 70u {vdd})
+vdd vdd 0 pwl(0 0 1u 0 2u {vdd} 80u {vdd})
 vss vss 0 0
 vpin vdd vdd_pin 0
 
-* reference and MODE follow the ramp, EN low from 30 to 40 us
-vref vref_source 0 pwl(0 0 1u 0 2u {vdd-0.95} 70u {vdd-0.95})
+* reference and MODE follow the ramp, EN low from 30 to 50 us
+vref vref_source 0 pwl(0 0 1u 0 2u {vdd-0.95} 80u {vdd-0.95})
 rref vref_source vref 1k
-vmode mode_source vss pwl(0 0 1u 0 2u {mode*vdd} 70u {mode*vdd})
+vmode mode_source vss pwl(0 0 1u 0 2u {mode*vdd} 80u {mode*vdd})
 rmode mode_source mode 1k
-ven en_source vss pwl(0 0 1u 0 2u {vdd} 30u {vdd} 30.001u 0 40u 0 40.001u {vdd} 70u {vdd})
+ven en_source vss pwl(0 0 1u 0 2u {vdd} 30u {vdd} 30.001u 0 50u 0 50.001u {vdd} 80u {vdd})
 ren en_source en 1k
 
 * regulator and a resistive load
@@ -23,7 +23,7 @@ rload vdd vssr {0.95/iload}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 70u
+tran 2n 80u
 let vout = v(vdd) - v(vssr)
 let vdd = v(vdd)
 let en = v(en)

@@ -2,7 +2,8 @@
 
 import os
 
-from measure.waveforms import crossings, midpoint, one_edge_each, read_table, report, settling_time
+from measure.waveforms import (crossings, midpoint, one_edge_each, peak_deviation, read_table,
+                               report, settling_time)
 
 
 def measure(folder):
@@ -17,10 +18,17 @@ def measure(folder):
     # Settle each segment
     fast_to_eco = settling_time(t, vout, to_eco, to_fast, "mode_toggle.dat, fast to eco")
     eco_to_fast = settling_time(t, vout, to_fast, t[-1], "mode_toggle.dat, eco to fast")
+
+    # Take the largest excursion of each segment
+    peak_to_eco = max(peak_deviation(t, vout, to_eco, to_fast, "mode_toggle.dat, fast to eco"))
+    peak_to_fast = max(peak_deviation(t, vout, to_fast, t[-1], "mode_toggle.dat, eco to fast"))
     return {
         "settle_fast_to_eco_us": fast_to_eco,
         "settle_eco_to_fast_us": eco_to_fast,
         "settle_us": max(fast_to_eco, eco_to_fast),
+        "peak_fast_to_eco_mv": peak_to_eco,
+        "peak_eco_to_fast_mv": peak_to_fast,
+        "peak_mv": max(peak_to_eco, peak_to_fast),
     }
 
 

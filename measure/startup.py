@@ -5,10 +5,12 @@ import os
 import numpy as np
 
 from measure.waveforms import (MeasureError, crossings, mean, midpoint, one_edge_each,
-                               read_table, report, settling_time)
+                               peak_deviation, read_table, report, segment, settling_time)
 
 RAMP_END = 0.999
-OFF_WINDOW = 0.2
+OFF_WINDOW = 2e-6
+OFF_DRIFT = 0.1e-3
+OFF_GUARD = 0.1e-6
 
 
 def measure(folder):
@@ -36,14 +38,29 @@ def measure(folder):
     ramp = settling_time(t, vout, ramp_end, en_fall, "startup.dat, after the VDD ramp")
     enable = settling_time(t, vout, en_rise, t[-1], "startup.dat, after EN rising")
 
-    # Average the off state
-    off_start = en_rise - OFF_WINDOW * (en_rise - en_fall)
+    # Take the overshoot of both starts
+    overshoot = max(peak_deviation(t, vout, ramp_end, en_fall, "startup.dat, after the VDD ramp")[0],
+                    peak_deviation(t, vout, en_rise, t[-1], "startup.dat, after EN rising")[0])
+
+    # Average the off state once the output capacitor has stopped moving
+    # Its displacement current would otherwise read as a negative supply current.
+    off_stop = en_rise - OFF_GUARD
+    off_start = off_stop - OFF_WINDOW
+    if off_start <= en_fall:
+        raise MeasureError("startup.dat: EN is low for less than the off-state window")
+    _, off_values = segment(t, vout, off_start, off_stop)
+    drift = float(off_values.max() - off_values.min())
+    if drift >= OFF_DRIFT:
+        raise MeasureError(
+            f"startup.dat: vout still moves {drift * 1e3:.3f} mV in the last "
+            f"{OFF_WINDOW * 1e6:g} us with EN low, not below {OFF_DRIFT * 1e3:g} mV")
     return {
         "settle_ramp_us": ramp,
         "settle_enable_us": enable,
         "settle_us": max(ramp, enable),
-        "vout_off_v": mean(t, vout, off_start, en_rise),
-        "iq_off_ua": mean(t, vectors["ivdd"], off_start, en_rise) * 1e6,
+        "overshoot_mv": overshoot,
+        "vout_off_v": mean(t, vout, off_start, off_stop),
+        "iq_off_ua": mean(t, vectors["ivdd"], off_start, off_stop) * 1e6,
     }
 
 

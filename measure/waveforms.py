@@ -215,13 +215,28 @@ def one_edge_each(found, signal, order):
     return found[0][0], found[1][0]
 
 
-def settling_time(t, vout, event, stop, label):
-    """Settling of vout after event, in us, within the segment up to stop."""
+def final_level(t, vout, event, stop, label):
+    """Level of vout over the last tenth of the segment, which must be regulated."""
     final = mean(t, vout, stop - 0.1 * (stop - event), stop)
     if not VOUT_MIN <= final <= VOUT_MAX:
         raise MeasureError(
             f"{label}: vout ends at {final:.4f} V, outside {VOUT_MIN} to {VOUT_MAX} V, "
             f"so the regulator did not settle at its output level")
+    return final
+
+
+def peak_deviation(t, vout, event, stop, label):
+    """Largest excursion of vout above and below its final level, in mV."""
+    final = final_level(t, vout, event, stop, label)
+    _, values = segment(t, vout, event, stop)
+    above = max(float(values.max()) - final, 0.0)
+    below = max(final - float(values.min()), 0.0)
+    return above * 1e3, below * 1e3
+
+
+def settling_time(t, vout, event, stop, label):
+    """Settling of vout after event, in us, within the segment up to stop."""
+    final = final_level(t, vout, event, stop, label)
 
     # Find the last sample outside the band
     times, values = segment(t, vout, event, stop)

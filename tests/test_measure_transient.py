@@ -82,7 +82,8 @@ def test_load_step_needs_exactly_two_edges(tmp_path):
 
 # Mode toggle
 
-def write_mode_toggle(folder, tau_eco, tau_fast, eco_level=0.95, rising_first=False):
+def write_mode_toggle(folder, tau_eco, tau_fast, eco_level=0.95, rising_first=False,
+                      eco_step=0.03):
     t = np.arange(0, 42e-6 + 0.5e-9, 2e-9)
     high, low = (0.0, 1.2) if rising_first else (1.2, 0.0)
     mode = pwl(t, [(0, high), (2e-6, high), (2e-6 + EDGE, low),
@@ -92,7 +93,7 @@ def write_mode_toggle(folder, tau_eco, tau_fast, eco_level=0.95, rising_first=Fa
     to_eco, to_fast = 2e-6 + EDGE / 2 + DELAY, 22e-6 + EDGE / 2 + DELAY
     vout = np.full_like(t, 0.95)
     eco = (t >= to_eco) & (t < to_fast)
-    vout[eco] = eco_level + 0.03 * np.exp(-(t[eco] - to_eco) / tau_eco)
+    vout[eco] = eco_level + eco_step * np.exp(-(t[eco] - to_eco) / tau_eco)
     fast = t >= to_fast
     vout[fast] = 0.95 - 0.05 * np.exp(-(t[fast] - to_fast) / tau_fast)
     write_table(folder / "mode_toggle.dat", "time", t, {"vout": vout, "mode": mode})
@@ -108,6 +109,16 @@ def test_mode_toggle_settling(tmp_path, tau_eco, tau_fast):
     assert figures["settle_fast_to_eco_us"] == pytest.approx(to_eco, rel=2e-3)
     assert figures["settle_eco_to_fast_us"] == pytest.approx(to_fast, rel=2e-3)
     assert figures["settle_us"] == pytest.approx(max(to_eco, to_fast), rel=2e-3)
+    assert figures["peak_fast_to_eco_mv"] == pytest.approx(30, abs=0.05)
+    assert figures["peak_eco_to_fast_mv"] == pytest.approx(50, abs=0.05)
+    assert figures["peak_mv"] == pytest.approx(50, abs=0.05)
+
+
+def test_mode_toggle_peak_in_either_segment(tmp_path):
+    write_mode_toggle(tmp_path, 1e-6, 1e-6, eco_step=0.07)
+    figures = mode_toggle.measure(str(tmp_path))
+    assert figures["peak_fast_to_eco_mv"] == pytest.approx(70, abs=0.05)
+    assert figures["peak_mv"] == pytest.approx(70, abs=0.05)
 
 
 def test_mode_toggle_rejects_a_dead_regulator(tmp_path):
@@ -132,7 +143,8 @@ def test_mode_toggle_needs_falling_then_rising(tmp_path):
 
 # Start-up
 
-def write_startup(folder, tau_ramp, tau_enable, on_level=0.95, en_edges=True):
+def write_startup(folder, tau_ramp, tau_enable, on_level=0.95, en_edges=True, tau_off=1e-6,
+                  overshoot=(0.0, 0.0)):
     t = np.arange(0, 100e-6 + 0.5e-9, 10e-9)
     vdd = pwl(t, [(0, 0), (10e-6, 1.2), (t[-1], 1.2)])
     en = vdd.copy()
@@ -146,9 +158,10 @@ def write_startup(folder, tau_ramp, tau_enable, on_level=0.95, en_edges=True):
     on = (t >= ramp_end) & (t < en_fall)
     vout[on] = on_level - 0.1 * np.exp(-(t[on] - ramp_end) / tau_ramp)
     off = (t >= en_fall) & (t < en_rise)
-    vout[off] = 0.3 + (on_level - 0.3) * np.exp(-(t[off] - en_fall) / 1e-6)
+    vout[off] = 0.3 + (on_level - 0.3) * np.exp(-(t[off] - en_fall) / tau_off)
     again = t >= en_rise
     vout[again] = on_level - (on_level - 0.3) * np.exp(-(t[again] - en_rise) / tau_enable)
+    vout += bump(t, ramp_end, overshoot[0], tau=1e-6) + bump(t, en_rise, overshoot[1], tau=1e-6)
 
     # Let the supply current follow EN a few samples later
     ivdd = np.where((t >= en_fall + 30e-9) & (t < en_rise + 30e-9), 1.5e-6, 100e-6)
@@ -168,6 +181,25 @@ def test_startup_settling_and_off_state(tmp_path, tau_ramp, tau_enable):
     assert figures["settle_us"] == pytest.approx(max(ramp, enable), rel=2e-3)
     assert figures["vout_off_v"] == pytest.approx(0.3, abs=1e-5)
     assert figures["iq_off_ua"] == pytest.approx(1.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("ramp_mv, enable_mv", [(40, 15), (10, 25)])
+def test_startup_overshoot(tmp_path, ramp_mv, enable_mv):
+    write_startup(tmp_path, 0.05e-6, 0.05e-6, overshoot=(ramp_mv * 1e-3, enable_mv * 1e-3))
+    figures = startup.measure(str(tmp_path))
+    assert figures["overshoot_mv"] == pytest.approx(max(ramp_mv, enable_mv), abs=0.5)
+
+
+def test_startup_no_overshoot_reads_zero(tmp_path):
+    write_startup(tmp_path, 1e-6, 1e-6)
+    assert startup.measure(str(tmp_path))["overshoot_mv"] == pytest.approx(0, abs=0.01)
+
+
+def test_startup_rejects_an_off_state_still_moving(tmp_path):
+    # The output capacitor still discharges, so its current is no DC figure
+    write_startup(tmp_path, 1e-6, 1e-6, tau_off=3e-6)
+    with pytest.raises(MeasureError, match="still moves"):
+        startup.measure(str(tmp_path))
 
 
 def test_startup_rejects_a_regulator_that_never_starts(tmp_path):
