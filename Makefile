@@ -1,19 +1,38 @@
 # Ground regulator build and checks
 
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+PYTHON_EXE ?= /opt/eda/bin/python3
+CONFIGS := signoff/pass_device.toml signoff/error_amplifier.toml signoff/regulator.toml
 
-.PHONY: check test signoff bias-bench output-capacitor clean
+# Post scripts run as python3, so the virtual environment comes first on the path
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+# The folder layout/ exists, so the target must be phony
+.PHONY: check venv test layout signoff output-capacitor clean
 
 check: test signoff
 
-test:
+# Build the virtual environment once, on the system Python that has KLayout's module
+$(VENV)/ready:
+	/usr/bin/python3 -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install --quiet numpy pytest
+	touch $@
+
+venv: $(VENV)/ready
+
+test: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run signoff/regulator.toml
+layout:
+	$(PYTHON_EXE) layout/draw.py
 
-bias-bench:
-	$(PYTHON) benches/block/run_bias_reference.py
+# Run every configuration, then fail if any of them failed
+signoff: venv layout
+	@status=0; for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
 
 output-capacitor:
 	$(PYTHON) circuit/make_output_capacitor.py

@@ -22,7 +22,7 @@ xload_ibn_gates vss ibn_load vss vss sg13_lv_nmos w=60u l=1u ng=60 ad=11.6p as=1
 
 * IBC load: cascode bias diode and the gates of both cascodes
 vibc ibc ibc_load 0
-xload_ibc ibc_load ibc_load vss vss sg13_lv_nmos w=1u l=3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xload_ibc ibc_load ibc_load vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xload_ibc_gates vss ibc_load vss vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=6.8p pd=21.52u ps=42.72u
 
 * IBP load: tail diode and the gate of the tail

@@ -29,7 +29,4 @@ xm23 VSSR GATE VSS VSS sg13_lv_nmos w=60u l=0.15u ng=12 ad=11.4p as=12.9p pd=64.
 xm24 VSSR GATE VSS VSS sg13_lv_nmos w=60u l=0.15u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u
 xm25 VSSR GATE VSS VSS sg13_lv_nmos w=60u l=0.15u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u
 
-* gate bus along the finger array
-xwire_gate GATE VSS cparasitic c=150f
-
 .ends pass_device

@@ -1,0 +1,712 @@
+"""Layout of the drawn regulator cells"""
+
+import os
+import sys
+from pathlib import Path
+
+KLAYOUT_TECH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout"
+sys.path[:0] = [str(KLAYOUT_TECH / "python"),
+                str(KLAYOUT_TECH / "python/pycell4klayout-api/source/python")]
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCells
+
+OUTPUT = Path("build/gds")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
+}
+PIN_DATATYPE = 2
+TEXT_DATATYPE = 25
+
+VIA_SIZE = 0.19
+VIA_SPACE = 0.22
+VIA_ARRAY_SPACE = 0.29
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+def box(x1, y1, x2, y2):
+    return db.Box(um(x1), um(y1), um(x2), um(y2))
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    return layout
+
+
+def layer(layout, name, datatype=None):
+    number, default = LAYERS[name]
+    return layout.layer(number, default if datatype is None else datatype)
+
+
+def place_device(layout, cell, device, params, x, y, mirror=False):
+    """Place one SG13_dev PCell with its origin at (x, y), mirrored in y if asked"""
+    variant = layout.create_cell(device, "SG13_dev", params)
+    if variant is None:
+        raise RuntimeError(f"SG13_dev has no PCell {device}")
+    rotation = db.Trans.M0 if mirror else db.Trans.R0
+    cell.insert(db.CellInstArray(variant.cell_index(), db.Trans(rotation, um(x), um(y))))
+    return variant
+
+
+def draw_tie_row(layout, cell, x1, y1, x2, height=1.0):
+    """Place a ptap1 substrate tie from x1 to x2 with its bottom edge at y1"""
+    params = {"w": f"{x2 - x1:.3f}u", "l": f"{height:.3f}u"}
+    place_device(layout, cell, "ptap1", params, x1, y1)
+
+
+def draw_strap(layout, cell, name, x1, y1, x2, y2):
+    cell.shapes(layer(layout, name)).insert(box(x1, y1, x2, y2))
+
+
+def draw_vias(layout, cell, via, x1, y1, x2, y2, space_x=VIA_ARRAY_SPACE, space_y=VIA_SPACE):
+    """Fill the area with a centred array of vias (or contacts)"""
+    pitch_x = VIA_SIZE + space_x
+    pitch_y = VIA_SIZE + space_y
+    columns = int((x2 - x1 - VIA_SIZE) / pitch_x + 1e-6) + 1
+    rows = int((y2 - y1 - VIA_SIZE) / pitch_y + 1e-6) + 1
+    if columns < 1 or rows < 1:
+        raise ValueError(f"no room for {via} in ({x1}, {y1}, {x2}, {y2})")
+    left = x1 + (x2 - x1 - (columns - 1) * pitch_x - VIA_SIZE) / 2
+    bottom = y1 + (y2 - y1 - (rows - 1) * pitch_y - VIA_SIZE) / 2
+    shapes = cell.shapes(layer(layout, via))
+    for column in range(columns):
+        for row in range(rows):
+            x = left + column * pitch_x
+            y = bottom + row * pitch_y
+            shapes.insert(box(x, y, x + VIA_SIZE, y + VIA_SIZE))
+
+
+def draw_via_stack(layout, cell, bottom, top, x1, y1, x2, y2):
+    """Draw metal on every level from Metal<bottom> to Metal<top> with vias between"""
+    for level in range(bottom, top + 1):
+        draw_strap(layout, cell, f"Metal{level}", x1, y1, x2, y2)
+    for level in range(bottom, top):
+        draw_vias(layout, cell, f"Via{level}", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
+
+
+def label_port(layout, cell, metal, name, x1, y1, x2, y2):
+    """Mark a port with a pin shape and a label on the metal's pin and text layers"""
+    number, _ = LAYERS[metal]
+    pin = box(x1, y1, x2, y2)
+    cell.shapes(layout.layer(number, PIN_DATATYPE)).insert(pin)
+    text = db.Text(name, db.Trans(pin.center().x, pin.center().y))
+    cell.shapes(layout.layer(number, PIN_DATATYPE)).insert(text)
+    cell.shapes(layout.layer(number, TEXT_DATATYPE)).insert(text)
+
+
+# Pass device geometry (um), fixed by the nmos PCell at w=60u ng=12
+UNIT = {"w": "60u", "l": "0.15u", "ng": 12}
+UNIT_WIDTH = 6.66
+FINGERS = 12
+FINGER_PITCH = 0.53
+FIRST_FINGER = 0.415
+FIRST_STRIP = 0.15
+FINGER_LENGTH = 5.0
+POLY_END = 0.18
+CONTACT = 0.16
+UNIT_GAP = 0.42
+ROWS = 5
+COLUMNS = 5
+GATE_BAR = 0.30
+TIE = 1.0
+TIE_GAP = 0.30
+STRIP_END = 0.20
+DRAIN_INSET = 0.5
+SPINE_GAP = 1.0
+SPINE_WIDTH = 2.5
+GATE_SPINE_WIDTH = 1.4
+GATE_SPINE_GAP = 0.4
+SLIT = 1.0
+TAB = 3.0
+
+
+def pass_device_rows():
+    """Return the bottom edge of each row's diffusion, the tie rows with their bus
+    extents, and the gate bars"""
+    rows = []
+    ties = []
+    gates = []
+    y = 0.0
+    ties.append((y, y - 0.1, y + TIE + TIE_GAP + POLY_END - STRIP_END))
+    y += TIE + TIE_GAP + POLY_END
+    for row in range(ROWS):
+        rows.append(y)
+        y += FINGER_LENGTH + POLY_END
+        if row % 2 == 0:
+            gates.append(y)
+            y += GATE_BAR + POLY_END
+        else:
+            y += TIE_GAP
+            ties.append((y, y - TIE_GAP - POLY_END + STRIP_END,
+                         y + TIE + TIE_GAP + POLY_END - STRIP_END))
+            y += TIE + TIE_GAP + POLY_END
+    y += TIE_GAP
+    ties.append((y, y - TIE_GAP + 0.05, y + TIE + 0.1))
+    return rows, ties, gates
+
+
+def draw_pass_device(layout):
+    cell = layout.create_cell("pass_device")
+    rows, ties, gates = pass_device_rows()
+    array_width = COLUMNS * UNIT_WIDTH + (COLUMNS - 1) * UNIT_GAP
+    left_spine = (-SPINE_GAP - SPINE_WIDTH, -SPINE_GAP)
+    right_spine = (array_width + SPINE_GAP, array_width + SPINE_GAP + SPINE_WIDTH)
+    gate_spine = (left_spine[0] - GATE_SPINE_GAP - GATE_SPINE_WIDTH, left_spine[0] - GATE_SPINE_GAP)
+    bottom = ties[0][1]
+    top = ties[-1][2]
+
+    # Place the units, odd rows mirrored so that rows share gate and tie rows
+    for row, y in enumerate(rows):
+        mirror = row % 2 == 1
+        for column in range(COLUMNS):
+            x = column * (UNIT_WIDTH + UNIT_GAP)
+            place_device(layout, cell, "nmos", UNIT, x, y + FINGER_LENGTH if mirror else y, mirror)
+
+    # Draw the substrate tie rows with their Metal1 and Metal2 source buses
+    for y, bus_bottom, bus_top in ties:
+        draw_tie_row(layout, cell, 0.0, y, array_width, TIE)
+        draw_strap(layout, cell, "Metal1", left_spine[0], bus_bottom, right_spine[1], bus_top)
+        draw_strap(layout, cell, "Metal2", left_spine[0], bus_bottom, right_spine[1], bus_top)
+        draw_vias(layout, cell, "Via1", left_spine[0] + 0.1, bus_bottom + 0.1,
+                  right_spine[0] - 0.4, bus_top - 0.1)
+
+    # Join the sources to the tie buses and the drains to Metal2
+    for row, y in enumerate(rows):
+        source_toward_bottom = row % 2 == 0
+        for column in range(COLUMNS):
+            x0 = column * (UNIT_WIDTH + UNIT_GAP)
+            for strip in range(FINGERS + 1):
+                centre = x0 + FIRST_STRIP + strip * FINGER_PITCH
+                if strip % 2 == 0:
+                    if source_toward_bottom:
+                        draw_strap(layout, cell, "Metal1", centre - 0.08, y - STRIP_END, centre + 0.08, y)
+                    else:
+                        draw_strap(layout, cell, "Metal1", centre - 0.08, y + FINGER_LENGTH,
+                                   centre + 0.08, y + FINGER_LENGTH + STRIP_END)
+                else:
+                    draw_strap(layout, cell, "Metal1", centre - 0.105, y + DRAIN_INSET,
+                               centre + 0.105, y + FINGER_LENGTH - DRAIN_INSET)
+                    draw_vias(layout, cell, "Via1", centre - 0.095, y + DRAIN_INSET + 0.05,
+                              centre + 0.095, y + FINGER_LENGTH - DRAIN_INSET - 0.05)
+
+    # Draw the drain straps on Metal2 and the drain plate on Metal3, split down the
+    # middle and joined at the top because the kit asks for slits above 30 um
+    middle = array_width / 2
+    halves = [(0.0, middle - SLIT / 2), (middle + SLIT / 2, array_width)]
+    for gate in gates:
+        first = max(y for y in rows if y < gate)
+        second = [y for y in rows if y > gate]
+        strap_top = (second[0] if second else first) + FINGER_LENGTH - DRAIN_INSET + 0.05
+        strap_bottom = first + DRAIN_INSET - 0.05
+        draw_strap(layout, cell, "Metal2", 0.0, strap_bottom, array_width, strap_top)
+        for x1, x2 in halves:
+            draw_vias(layout, cell, "Via2", x1 + 0.1, strap_bottom + 0.1, x2 - 0.1, strap_top - 0.1)
+    plate_bottom = rows[0] + DRAIN_INSET - 0.05
+    plate_top = rows[-1] + FINGER_LENGTH + 1.5
+    for x1, x2 in halves:
+        draw_strap(layout, cell, "Metal3", x1, plate_bottom, x2, plate_top)
+    draw_strap(layout, cell, "Metal3", middle - SLIT / 2, plate_top - TAB, middle + SLIT / 2, plate_top)
+
+    # Draw the gate bars, contacted over every finger, and the gate spine
+    bar_end = FIRST_FINGER - CONTACT / 2 - 0.07
+    for gate in gates:
+        draw_strap(layout, cell, "GatPoly", bar_end, gate, array_width - bar_end, gate + GATE_BAR)
+        for column in range(COLUMNS):
+            x0 = column * (UNIT_WIDTH + UNIT_GAP)
+            for finger in range(FINGERS):
+                centre = x0 + FIRST_FINGER + finger * FINGER_PITCH
+                draw_strap(layout, cell, "Cont", centre - CONTACT / 2, gate + 0.07,
+                           centre + CONTACT / 2, gate + 0.07 + CONTACT)
+        draw_strap(layout, cell, "Metal1", gate_spine[0], gate + 0.02, array_width - 0.3, gate + 0.28)
+    draw_via_stack(layout, cell, 1, 2, gate_spine[0], gates[0] - 0.5, gate_spine[1], gates[-1] + 0.8)
+
+    # Draw the source spines and the source plate on Metal4, with a short slit in
+    # its middle that keeps any 30 um square out of the plate
+    draw_via_stack(layout, cell, 2, 4, left_spine[0], bottom, left_spine[1], top)
+    draw_via_stack(layout, cell, 1, 4, right_spine[0], bottom, right_spine[1], top)
+    source_top = plate_top - TAB
+    centre = (bottom + source_top) / 2
+    plate = db.Region(box(left_spine[0], bottom, right_spine[1], source_top))
+    plate -= db.Region(box(middle - SLIT / 2, centre - 5.0, middle + SLIT / 2, centre + 5.0))
+    cell.shapes(layer(layout, "Metal4")).insert(plate)
+
+    # Label the ports
+    label_port(layout, cell, "Metal3", "VSSR", 1.0, source_top + 1.0, array_width - 1.0, plate_top - 0.5)
+    label_port(layout, cell, "Metal2", "GATE", gate_spine[0], gates[0], gate_spine[1], gates[-1])
+    label_port(layout, cell, "Metal4", "VSS", left_spine[0], bottom, right_spine[1], centre - 5.0)
+    return cell
+
+
+# Error amplifier
+
+LEAD = 0.21
+GRID = 0.005
+
+
+class Drawing:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def rect(self, name, x1, y1, x2, y2):
+        shapes = self.cell.shapes(self.layout.layer(*LAYERS[name]))
+        shapes.insert(db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
+
+    def fill(self, via, x1, y1, x2, y2, space_x=VIA_ARRAY_SPACE, space_y=VIA_ARRAY_SPACE):
+        """Centre an array of vias (or contacts) in the rectangle"""
+        pitch_x = VIA_SIZE + space_x
+        pitch_y = VIA_SIZE + space_y
+        columns = int((x2 - x1 - VIA_SIZE) / pitch_x + 1e-6) + 1
+        rows = int((y2 - y1 - VIA_SIZE) / pitch_y + 1e-6) + 1
+        if x2 - x1 < VIA_SIZE - 1e-6 or y2 - y1 < VIA_SIZE - 1e-6:
+            raise ValueError(f"no room for {via} in ({x1}, {y1}, {x2}, {y2})")
+        left = round((x1 + x2 - (columns - 1) * pitch_x - VIA_SIZE) / 2 / GRID) * GRID
+        bottom = round((y1 + y2 - (rows - 1) * pitch_y - VIA_SIZE) / 2 / GRID) * GRID
+        for column in range(columns):
+            for row in range(rows):
+                x = left + column * pitch_x
+                y = bottom + row * pitch_y
+                self.rect(via, x, y, x + VIA_SIZE, y + VIA_SIZE)
+
+    def vias(self, level, x1, y1, x2, y2):
+        """Fill a rectangle with Via<level>, 0.05 inside it"""
+        self.fill(f"Via{level}", x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05)
+
+    def stack(self, bottom, top, x1, y1, x2, y2):
+        """Draw Metal<bottom> to Metal<top> over the rectangle with vias between"""
+        for level in range(bottom, top + 1):
+            self.rect(f"Metal{level}", x1, y1, x2, y2)
+        for level in range(bottom, top):
+            self.vias(level, x1, y1, x2, y2)
+
+    def jog(self, level, x, y, size=0.44):
+        """Drop one via of level between Metal<level> and Metal<level+1> centred at (x, y)"""
+        half = size / 2
+        self.stack(level, level + 1, x - half, y - half, x + half, y + half)
+
+    def label(self, metal, name, x1, y1, x2, y2):
+        label_port(self.layout, self.cell, metal, name, x1, y1, x2, y2)
+
+
+class Row:
+    """One SG13_dev MOS PCell whose fingers the caller wires finger by finger"""
+
+    def __init__(self, drawing, kind, length, finger, count, x, y):
+        self.d = drawing
+        self.length = length
+        self.finger = finger
+        self.count = count
+        self.x = x
+        self.y = y
+        self.pitch = length + 0.38
+        self.top = y + finger
+        self.right = x + count * self.pitch + 0.3
+        params = {"w": f"{finger * count:.3f}u", "l": f"{length:.3f}u", "ng": count}
+        place_device(drawing.layout, drawing.cell, kind, params, x, y)
+
+    def strip(self, index):
+        return self.x + 0.15 + index * self.pitch
+
+    def gate(self, index):
+        left = self.x + 0.34 + index * self.pitch
+        return left, left + self.length
+
+    def gate_centre(self, index):
+        left, right = self.gate(index)
+        return (left + right) / 2
+
+    def lead(self, index, y1, y2):
+        """Widen a strip's Metal1 and run it from y1 to y2"""
+        centre = self.strip(index)
+        self.d.rect("Metal1", centre - LEAD / 2, y1, centre + LEAD / 2, y2)
+
+    def tap(self, index, y1, y2):
+        """Join a strip to the Metal2 over it between y1 and y2"""
+        centre = self.strip(index)
+        self.d.rect("Metal1", centre - LEAD / 2, y1, centre + LEAD / 2, y2)
+        self.d.fill("Via1", centre - VIA_SIZE / 2, y1 + 0.05, centre + VIA_SIZE / 2, y2 - 0.05, space_y=0.22)
+
+    def bar(self, fingers, side, offset=0.0):
+        """Join fingers with a contacted poly bar beyond one end; return its Metal1 centre line"""
+        first, last = min(fingers), max(fingers)
+        left, right = self.gate(first)[0], self.gate(last)[1]
+        # Widen the bar past short fingers so that the end contacts stay enclosed
+        if self.length < 0.3:
+            left -= 0.1
+            right += 0.1
+        if side == "bottom":
+            inner = self.y - POLY_END
+            near = inner - offset
+            far = near - GATE_BAR
+        else:
+            inner = self.top + POLY_END
+            near = inner + offset
+            far = near + GATE_BAR
+        self.d.rect("GatPoly", left, near, right, far)
+        if offset:
+            for index in fingers:
+                finger_left, finger_right = self.gate(index)
+                self.d.rect("GatPoly", finger_left, inner, finger_right, near)
+        centre = (near + far) / 2
+        for index in fingers:
+            x = self.gate_centre(index)
+            self.d.rect("Cont", x - 0.08, centre - 0.08, x + 0.08, centre + 0.08)
+        x1 = self.gate_centre(first) - 0.08
+        x2 = self.gate_centre(last) + 0.08
+        self.d.rect("Metal1", x1, centre - 0.13, x2, centre + 0.13)
+        return centre
+
+    def dummy_gate(self, index, reach=0.46):
+        """Contact a dummy finger above the row and join it to both its strips on Metal1"""
+        left, right = self.gate(index)
+        x = (left + right) / 2
+        self.d.rect("GatPoly", left, self.top, right, self.top + 0.48)
+        self.d.rect("Cont", x - 0.08, self.top + 0.25, x + 0.08, self.top + 0.41)
+        self.d.rect("Metal1", self.strip(index) - LEAD / 2, self.top,
+                    self.strip(index + 1) + LEAD / 2, self.top + reach)
+
+
+def place_tie(drawing, kind, x1, y1, x2, y2):
+    """Place a ptap1 or ntap1 over the rectangle"""
+    params = {"w": f"{x2 - x1:.3f}u", "l": f"{y2 - y1:.3f}u"}
+    place_device(drawing.layout, drawing.cell, kind, params, x1, y1)
+
+
+def place_rppd(drawing, length, x, y):
+    """Place an rppd of 1 um along +x from x, its body between y and y + 1; return the end pads"""
+    params = {"w": "1u", "l": f"{length:.3f}u", "b": 0}
+    variant = drawing.layout.create_cell("rppd", "SG13_dev", params)
+    origin = db.Trans(db.Trans.R270, um(x), um(y + 1.0))
+    drawing.cell.insert(db.CellInstArray(variant.cell_index(), origin))
+    return (x - 0.43, x - 0.13), (x + length + 0.13, x + length + 0.43)
+
+
+def sink_pattern():
+    """Pair order of the folding sinks (A xms1, B xms2, C xmbn), point-symmetric about xmbn"""
+    half = "ABBAABBAABBAABB"
+    swapped = "".join("B" if pair == "A" else "A" for pair in reversed(half))
+    return half + "C" + swapped
+
+
+def over_active(finger_bottom, slot):
+    """Return one of three Metal2 tracks across a 5 um finger"""
+    return finger_bottom + 0.4 + 1.8 * slot, finger_bottom + 1.0 + 1.8 * slot
+
+
+def m2_bar(drawing, x1, x2, centre, via_end=None):
+    """Lay Metal2 over a gate bar's Metal1 with Via1 along it"""
+    drawing.rect("Metal2", x1, centre - 0.19, x2, centre + 0.19)
+    drawing.fill("Via1", x1 + 0.3, centre - 0.095, (via_end or x2) - 0.3, centre + 0.095)
+
+
+def gate_head(drawing, x, y, finger):
+    """Contact a gate on a poly head at (x, y), joined to its finger, up to a Metal2 pad"""
+    left, right, end = finger
+    drawing.rect("GatPoly", min(left, x - 0.15), min(y - 0.15, end), max(right, x + 0.15), max(y + 0.15, end))
+    drawing.rect("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    drawing.rect("Metal1", x - 0.15, y - 0.16, x + 0.15, y + 0.16)
+    drawing.rect("Metal2", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    drawing.fill("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def draw_error_amplifier(layout):
+    cell = layout.create_cell("error_amplifier")
+    d = Drawing(layout, cell)
+
+    # Place the folding sinks with xmbn in the middle and ties on both sides
+    y_sink = 2.0
+    pairs = sink_pattern()
+    last = 2 * len(pairs) + 1
+    sinks = Row(d, "nmos", 1.0, 1.0, last + 1, 10.0, y_sink)
+    tie_low = (0.0, 1.0)
+    tie_mid = (5.0, 6.0)
+    place_tie(d, "ptap1", sinks.x, tie_low[0], sinks.right, tie_low[1])
+    place_tie(d, "ptap1", sinks.x, tie_mid[0], sinks.right, tie_mid[1])
+    ibn = sinks.bar(range(1, last), "bottom")
+    m2_bar(d, sinks.gate_centre(1) - 0.2, sinks.gate_centre(last - 1) + 0.2, ibn)
+    fold1_low = (3.35, 3.65)
+    fold2_low = (4.45, 4.75)
+    for pair, name in enumerate(pairs):
+        drain = 2 * pair + 2
+        if name == "C":
+            sinks.lead(drain, ibn, sinks.top)
+            continue
+        track = fold1_low if name == "A" else fold2_low
+        sinks.lead(drain, y_sink, track[0])
+        sinks.tap(drain, *track)
+    for source in range(1, last + 1, 2):
+        sinks.lead(source, y_sink, tie_mid[0] + 0.2)
+    sinks.dummy_gate(0)
+    sinks.dummy_gate(last)
+    for track in (fold1_low, fold2_low):
+        d.rect("Metal2", sinks.strip(0), track[0], sinks.strip(last + 1), track[1])
+
+    # Join the substrate ties on a VSS spine
+    d.rect("Metal1", 8.0, tie_low[0] + 0.03, 9.0, tie_mid[1] - 0.03)
+    for y1, y2 in (tie_low, tie_mid):
+        d.rect("Metal1", 8.0, y1 + 0.03, sinks.x + 0.5, y2 - 0.03)
+    d.label("Metal1", "VSS", 8.1, 2.0, 8.9, 4.0)
+
+    # Place the stage 2 diode and the pass gate clamp on the sinks' upper tie
+    y_mid = 7.0
+    source_end = tie_mid[1] - 0.2
+    diode = Row(d, "nmos", 0.15, 5.0, 12, 13.0, y_mid)
+    gate = diode.bar(range(12), "top")
+    for strip in range(0, 13, 2):
+        diode.lead(strip, source_end, diode.top)
+    for strip in range(1, 12, 2):
+        diode.lead(strip, y_mid, gate)
+    m2_bar(d, diode.gate_centre(0) - 0.2, diode.gate_centre(11) + 0.2, gate)
+    clamp = Row(d, "nmos", 0.13, 2.0, 1, diode.right + 0.8, y_mid)
+    clamp.lead(0, clamp.y, gate)
+    clamp.lead(1, source_end, clamp.top)
+    d.rect("Metal1", diode.gate_centre(11), gate - 0.13, clamp.strip(0) + LEAD / 2, gate + 0.13)
+    x = clamp.strip(0)
+    head = y_mid - POLY_END - 0.2
+    gate_head(d, x, head, (*clamp.gate(0), y_mid - POLY_END))
+    d.rect("Metal2", 9.5, head - 0.2, x, head + 0.2)
+    d.label("Metal2", "EN_BAR", 9.5, head - 0.2, 10.5, head + 0.2)
+
+    # Place the cascodes and their bias diode
+    cascode1 = Row(d, "nmos", 0.5, 5.0, 2, clamp.right + 0.7, y_mid)
+    cascode2 = Row(d, "nmos", 0.5, 5.0, 2, cascode1.right + 1.0, y_mid)
+    bias = Row(d, "nmos", 2.0, 1.0, 1, cascode2.right + 1.0, y_mid)
+    low = over_active(y_mid, 0)
+    high = over_active(y_mid, 2)
+    for row in (cascode1, cascode2):
+        for strip in range(3):
+            row.lead(strip, y_mid, row.top)
+        row.tap(0, *low)
+        row.tap(2, *low)
+        row.tap(1, *high)
+        d.rect("Metal2", row.x, low[0], row.right, low[1])
+        d.rect("Metal2", row.strip(1) - 0.3, high[0], row.strip(1) + 0.3, high[1])
+    ibc = cascode1.bar([0, 1], "bottom")
+    cascode2.bar([0, 1], "bottom")
+    d.rect("GatPoly", cascode1.gate(1)[1], ibc - 0.15, bias.gate(0)[1], ibc + 0.15)
+    d.rect("Metal1", cascode1.gate_centre(1), ibc - 0.13, bias.gate_centre(0) + 0.08, ibc + 0.13)
+    d.rect("Cont", bias.gate_centre(0) - 0.08, ibc - 0.08, bias.gate_centre(0) + 0.08, ibc + 0.08)
+    bias.lead(0, ibc, bias.top)
+    bias.lead(1, source_end, bias.top)
+    m2_bar(d, cascode1.gate_centre(0) - 0.2, bias.gate_centre(0) + 0.2, ibc)
+
+    # Place the input pair ABBA by finger pairs, with dummies, in its own well on the tail
+    y_pair = y_mid + 0.6
+    pair = Row(d, "pmos", 0.5, 5.0, 18, 43.0, y_pair)
+    fold2_mid = over_active(y_pair, 0)
+    fold1_mid = over_active(y_pair, 1)
+    tail = over_active(y_pair, 2)
+    order = "ABBAABBA"
+    for strip in range(19):
+        pair.lead(strip, y_pair, pair.top)
+    for index, name in enumerate(order):
+        pair.tap(2 * index + 2, *(fold1_mid if name == "A" else fold2_mid))
+    for strip in [0] + list(range(1, 18, 2)) + [18]:
+        pair.tap(strip, *tail)
+    fingers_a = [2 * index + offset for index, name in enumerate(order) if name == "A" for offset in (1, 2)]
+    fingers_b = [2 * index + offset for index, name in enumerate(order) if name == "B" for offset in (1, 2)]
+    fb = pair.bar(fingers_a, "top", offset=POLY_END)
+    vref = pair.bar(fingers_b, "bottom", offset=POLY_END)
+    m2_bar(d, pair.gate_centre(min(fingers_a)) - 0.2, pair.gate_centre(max(fingers_a)) + 0.2, fb)
+    m2_bar(d, pair.gate_centre(min(fingers_b)) - 0.2, pair.gate_centre(max(fingers_b)) + 0.2, vref)
+    pair.dummy_gate(0)
+    pair.dummy_gate(17)
+    for x in (pair.x - 2.0, pair.right + 1.0):
+        place_tie(d, "ntap1", x, y_pair, x + 1.0, pair.top)
+        d.fill("Via1", x + 0.2, tail[0] + 0.1, x + 0.8, tail[1] - 0.1)
+    tail_well = (pair.x - 2.5, tie_mid[1] + 0.6, pair.right + 2.5, pair.top + 1.0)
+    d.rect("NWell", *tail_well)
+
+    # Join the fold nodes from the cascode sources through the pair to the sinks
+    d.rect("Metal2", cascode1.strip(0) - 0.3, fold1_mid[0], pair.strip(16) + 0.3, fold1_mid[1])
+    d.rect("Metal2", cascode2.strip(2) - 0.3, fold2_mid[0], pair.strip(14) + 0.3, fold2_mid[1])
+    d.rect("Metal2", cascode2.x, low[0], cascode2.right + 0.3, fold2_mid[1])
+    for row, strip, middle, bottom in ((cascode1, 0, fold1_mid, fold1_low), (cascode2, 2, fold2_mid, fold2_low)):
+        x = row.strip(strip)
+        d.rect("Metal3", x - 0.22, sum(bottom) / 2 - 0.22, x + 0.22, sum(middle) / 2 + 0.22)
+        for y in (sum(low) / 2, sum(middle) / 2, sum(bottom) / 2):
+            d.jog(2, x, y)
+
+    # Place the tail source with xmbp as its last finger
+    # Keep 3 um of PWell to the tail well, because the two wells' nBuLay differ in net (NBL.c, NBL.d),
+    # and raise the 4 um fingers so that the pair's tail track crosses them too
+    x_tail = tail_well[2] + 3.0
+    y_tail = y_pair + 1.0
+    source = Row(d, "pmos", 1.0, 4.0, 21, x_tail, y_tail)
+    tie_tail = (source.top + 0.7, source.top + 1.7)
+    ibp = source.bar(range(21), "bottom")
+    m2_bar(d, source.gate_centre(0) - 0.2, source.gate_centre(20) + 0.2, ibp)
+    for strip in range(0, 21, 2):
+        source.lead(strip, y_tail, tie_tail[0] + 0.2)
+    for strip in range(1, 20, 2):
+        source.tap(strip, *tail)
+    source.lead(21, ibp, y_tail + 1.0)
+    d.rect("Metal1", source.gate_centre(20), ibp - 0.13, source.strip(21), ibp + 0.13)
+    d.rect("Metal2", pair.x - 2.0, tail[0], source.strip(19) + 0.3, tail[1])
+    place_tie(d, "ntap1", x_tail + 1.0, tie_tail[0], source.right, tie_tail[1])
+    d.rect("Metal1", x_tail, tie_tail[0] + 0.03, x_tail + 1.5, tie_tail[1] - 0.03)
+    d.rect("NWell", x_tail - 0.5, tail_well[1], source.right + 0.5, tie_tail[1] + 0.5)
+
+    # Place the load mirror, stage 2 and the switches in one VDD well under the capacitors
+    y_top = diode.top + 1.3
+    drive = Row(d, "pmos", 0.13, 5.0, 8, 14.5, y_top)
+    triode = Row(d, "pmos", 0.13, 1.0, 1, drive.right + 0.8, y_top + 4.0)
+    enable = Row(d, "pmos", 0.13, 1.0, 1, triode.right + 1.0, y_top + 4.0)
+    mirror = Row(d, "pmos", 0.5, 5.0, 10, enable.right + 1.4, y_top)
+    switch = Row(d, "pmos", 0.13, 5.0, 2, mirror.right + 2.4, y_top)
+    tie_top = (y_top + 5.6, y_top + 6.6)
+    place_tie(d, "ntap1", drive.x, tie_top[0], switch.right, tie_top[1])
+    d.rect("NWell", drive.x - 0.9, y_top - 0.9, switch.right + 0.9, tie_top[1] + 0.5)
+
+    # Join every source to the tie row
+    for row, strips in ((drive, range(0, 9, 2)), (triode, [0]), (enable, [0]),
+                        (mirror, [0, 1, 3, 5, 7, 9, 10]), (switch, [0, 2])):
+        for strip in strips:
+            row.lead(strip, row.y, tie_top[0] + 0.2)
+    for strip in range(1, 8, 2):
+        drive.lead(strip, y_top, drive.top)
+    for strip in (2, 4, 6, 8):
+        mirror.lead(strip, y_top, mirror.top)
+    switch.lead(1, y_top, switch.top)
+
+    # Extend the stage 2 gate bar to the finger of xmrt
+    stage1_bar = drive.bar(range(8), "bottom")
+    left, right = triode.gate(0)
+    d.rect("GatPoly", drive.gate(7)[1], stage1_bar - 0.15, right, stage1_bar + 0.15)
+    d.rect("GatPoly", left, stage1_bar, right, triode.y - POLY_END)
+
+    # Join the mirror gates, and the diode drains down to their bar
+    mirror_bar = mirror.bar(range(1, 9), "bottom")
+    for strip in (4, 6):
+        mirror.lead(strip, mirror_bar, y_top)
+    mirror.dummy_gate(0, tie_top[0] + 0.2 - mirror.top)
+    mirror.dummy_gate(9, tie_top[0] + 0.2 - mirror.top)
+
+    # Join stage 1: xmp1 and xmen1 drains, xm5 and xmrt gates, xmc1 drain
+    stage1_track = over_active(y_top, 2)
+    for strip in (2, 8):
+        mirror.tap(strip, *stage1_track)
+    enable.tap(1, enable.y + 0.05, stage1_track[1])
+    d.rect("Metal2", enable.strip(1) - 0.3, stage1_track[0], mirror.strip(8) + 0.3, stage1_track[1])
+    trunk_stage1 = cascode1.strip(1)
+    m2_bar(d, drive.gate_centre(0) - 0.2, trunk_stage1 + 0.3, stage1_bar, drive.gate_centre(7) + 0.2)
+    for y in (sum(high) / 2, stage1_bar, sum(stage1_track) / 2):
+        d.jog(2, trunk_stage1, y)
+
+    # Contact the xmen1 gate below its finger
+    x = enable.gate_centre(0)
+    head = enable.y - POLY_END - 0.7
+    gate_head(d, x, head, (*enable.gate(0), enable.y - POLY_END))
+    d.label("Metal2", "EN_BUF", x - 0.25, head - 0.25, x + 0.25, head + 0.25)
+
+    # Join the xm5 drains down to the diode
+    gate_track = over_active(y_top, 0)
+    for strip in range(1, 8, 2):
+        drive.tap(strip, *gate_track)
+    d.rect("Metal2", drive.strip(1) - 0.3, gate_track[0], drive.strip(7) + 0.3, gate_track[1])
+    trunk_gate = drive.strip(4)
+    d.rect("Metal3", trunk_gate - 0.22, gate - 0.22, trunk_gate + 0.22, sum(gate_track) / 2 + 0.22)
+    d.jog(2, trunk_gate, gate)
+    d.jog(2, trunk_gate, sum(gate_track) / 2)
+    d.label("Metal2", "GATE", diode.gate_centre(0), gate - 0.19, diode.gate_centre(3), gate + 0.19)
+
+    # Join the mirror node down to xmc2
+    trunk_mirror = cascode2.strip(1)
+    m2_bar(d, mirror.gate_centre(1) - 0.2, mirror.gate_centre(8) + 0.2, mirror_bar)
+    d.rect("Metal3", trunk_mirror - 0.22, high[0], trunk_mirror + 0.22, mirror_bar + 0.22)
+    d.jog(2, trunk_mirror, sum(high) / 2)
+    d.jog(2, trunk_mirror, mirror_bar)
+
+    # Wire the mode switch to the eco node
+    eco_track = over_active(y_top, 1)
+    switch.tap(1, *eco_track)
+    d.rect("Metal2", switch.strip(1) - 0.3, eco_track[0], switch.strip(1) + 0.3, eco_track[1])
+    mode_bar = switch.bar([0, 1], "bottom")
+    m2_bar(d, switch.gate_centre(0) - 0.2, switch.gate_centre(1) + 0.2, mode_bar)
+
+    # Place the lag capacitors and join their top plates on TopMetal1
+    y_cap = tie_top[1] + 2.5
+    for x in (0.6, 64.8):
+        place_device(layout, cell, "cmim", {"w": "63u", "l": "63u"}, x, y_cap)
+    d.rect("TopMetal1", 62.0, y_cap, 66.4, y_cap + 63.0)
+    d.rect("Metal5", 63.0, y_cap - 0.6, 65.4, y_cap + 63.6)
+
+    # Take stage 1 up to the top plates
+    pad = (y_cap - 3.24, y_cap - 1.6)
+    centre = sum(pad) / 2
+    d.rect("Metal3", trunk_stage1 - 0.22, high[0], trunk_stage1 + 0.22, centre)
+    d.rect("TopMetal1", trunk_stage1 - 0.82, pad[0], trunk_stage1 + 0.82, y_cap + 2.0)
+    d.rect("Metal5", trunk_stage1 - 0.82, pad[0], trunk_stage1 + 0.82, pad[1])
+    d.rect("TopVia1", trunk_stage1 - 0.21, centre - 0.21, trunk_stage1 + 0.21, centre + 0.21)
+    d.stack(3, 5, trunk_stage1 - 0.5, pad[0] + 0.2, trunk_stage1 + 0.5, pad[1] - 0.2)
+
+    # Place Rz under the capacitors: zero, then eco, then VDD
+    y_res = y_cap + 1.0
+    eco_x = switch.strip(1)
+    zero_end, eco_end = place_rppd(d, 20.3, eco_x - 1.2 - 20.3, y_res)
+    eco_end2, vdd_end = place_rppd(d, 28.8, eco_x + 1.2, y_res)
+    d.rect("Metal1", eco_end[0], y_res + 0.02, eco_end2[1], y_res + 0.98)
+    d.stack(1, 3, eco_x - 0.3, y_res + 0.1, eco_x + 0.3, y_res + 0.9)
+    d.rect("Metal3", eco_x - 0.22, sum(eco_track) / 2 - 0.22, eco_x + 0.22, y_res + 0.5)
+    d.jog(2, eco_x, sum(eco_track) / 2)
+    d.stack(1, 5, zero_end[0] - 0.2, y_res + 0.02, zero_end[1] + 0.2, y_res + 0.98)
+
+    # Take the xmrt drain up to the bottom plate, which is the zero node
+    x = triode.strip(1)
+    triode.tap(1, triode.y + 0.05, triode.top - 0.05)
+    d.rect("Metal2", x - 0.25, triode.y, x + 0.25, triode.top)
+    d.rect("Metal3", x - 0.22, triode.y + 0.28, x + 0.22, y_cap)
+    d.jog(2, x, triode.y + 0.5)
+    d.stack(3, 5, x - 0.3, y_cap - 0.5, x + 0.3, y_cap + 0.1)
+
+    # Join the top tie, the tail source tie and xrz2 on one VDD trunk
+    trunk_vdd = vdd_end[1] + 0.5
+    rails = ((tie_tail[0] + 0.03, tie_tail[1] - 0.03), (tie_top[0] + 0.03, tie_top[1] - 0.03),
+             (y_res + 0.02, y_res + 0.98))
+    d.rect("Metal1", switch.right - 1.0, rails[1][0], trunk_vdd + 0.5, rails[1][1])
+    d.rect("Metal1", vdd_end[0], rails[2][0], trunk_vdd + 0.5, rails[2][1])
+    d.rect("Metal3", trunk_vdd - 0.5, rails[0][0], trunk_vdd + 0.5, rails[2][1])
+    for y1, y2 in rails:
+        d.stack(1, 3, trunk_vdd - 0.5, y1, trunk_vdd + 0.5, y2)
+    d.label("Metal3", "VDD", trunk_vdd - 0.5, rails[0][1] + 1.0, trunk_vdd + 0.5, rails[1][0] - 1.0)
+
+    # Label the bias and input ports on their gate bars
+    d.label("Metal2", "IBN", sinks.gate_centre(1), ibn - 0.19, sinks.gate_centre(4), ibn + 0.19)
+    d.label("Metal2", "IBP", source.gate_centre(0), ibp - 0.19, source.gate_centre(3), ibp + 0.19)
+    d.label("Metal2", "IBC", cascode1.gate_centre(0), ibc - 0.19, cascode1.gate_centre(1), ibc + 0.19)
+    d.label("Metal2", "FB", pair.gate_centre(1), fb - 0.19, pair.gate_centre(2), fb + 0.19)
+    d.label("Metal2", "VREF", pair.gate_centre(3), vref - 0.19, pair.gate_centre(4), vref + 0.19)
+    d.label("Metal2", "MODE_BAR", switch.gate_centre(0) - 0.2, mode_bar - 0.19,
+            switch.gate_centre(1) + 0.2, mode_bar + 0.19)
+    return cell
+
+
+CELLS = {"pass_device": draw_pass_device, "error_amplifier": draw_error_amplifier}
+
+
+def main(names):
+    unknown = sorted(set(names) - set(CELLS))
+    if unknown:
+        sys.exit(f"draw.py: no cell named {', '.join(unknown)}")
+    OUTPUT.mkdir(parents=True, exist_ok=True)
+    for name in names or CELLS:
+        print(f"drawing {name}")
+        layout = new_layout()
+        cell = CELLS[name](layout)
+        path = OUTPUT / f"{name}.gds"
+        layout.write(str(path))
+        box_um = cell.dbbox()
+        print(f"wrote {path}: {box_um.width():.2f} x {box_um.height():.2f} um")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
