@@ -9,7 +9,7 @@ CONFIGS := signoff/pass_device.toml signoff/error_amplifier.toml signoff/regulat
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 # The folder layout/ exists, so the target must be phony
-.PHONY: check venv test layout signoff output-capacitor clean
+.PHONY: check venv test layout plots signoff output-capacitor clean
 
 check: test signoff
 
@@ -26,6 +26,9 @@ test: venv
 
 layout:
 	$(PYTHON_EXE) layout/draw.py
+
+plots: layout
+	$(PYTHON_EXE) layout/plot.py
 
 # Run every configuration, then fail if any of them failed
 signoff: venv layout
