@@ -23,7 +23,7 @@ rload vdd vssr {0.95/iload}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 80u
+tran 10n 80u
 let vout = v(vdd) - v(vssr)
 let vdd = v(vdd)
 let en = v(en)
