@@ -64,18 +64,144 @@ and the pass device off. Every bench with a current-sink load now gives
 state. The start-up bench starts from power-off with a resistive load and
 needs no nodeset.
 
+Margins before layout
+---------------------
+
+Before drawing, the thinnest margins of the schematic were psr_1mhz_fast at
+-28.9 dB (ss_hot), phase_margin at 47.5 degrees (ff_hot, 0.5 mA, fast mode)
+and psr_10mhz_fast at -18.9 dB (ff_hot silicon at 1.15 V). The targets were
+-30 dB, 52 degrees and -20 dB, so that extraction could take some of each.
+Each attempt below ran the loop and psr benches at the five corners and at
+ff_hot with VDD at 1.15 V, on the schematic (``signoff sim`` in a scratch copy
+of the project).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Worst PSR 1 MHz
+     - Worst PSR 10 MHz
+     - Least phase margin
+   * - 1
+     - Rz raised to 5.5 kohm (fast) and 13 kohm (eco), with a triode PMOS
+       (W 1.5 um) from the zero node to VDD whose gate is the stage 1 output
+     - -28.7 dB
+     - -18.0 dB
+     - 57.3 deg
+   * - 2
+     - as 1, Cc lowered to 11.9 pF
+     - -30.3 dB
+     - -18.1 dB
+     - 54.8 deg
+   * - 3
+     - as 2, triode W 1 um and the tail raised to 200 uA
+     - -31.6 dB
+     - -20.5 dB
+     - 48.8 deg (ff_cold, 10 mA)
+   * - 4
+     - as 3, folding sinks at L 1 um
+     - -31.3 dB
+     - -20.6 dB
+     - 49.6 deg (ff_cold, 10 mA)
+   * - 5
+     - as 4, load mirror 20/0.5 um instead of 40/1 um
+     - -31.3 dB
+     - -20.4 dB
+     - 57.6 deg
+
+Attempt 1 showed the cause of the light-load margin. At 0.5 mA the crossover
+lies near the lag zero, and a larger Rz lowers the zero while it raises the
+crossover. At 10 mA the same Rz would put the stage 1 pole too close to the
+crossover, so the triode device lowers Rz as the load grows. Its gate is the
+stage 2 gate, so its conductance follows gm5 with a ratio of 1/40, and it
+carries no DC current. Attempt 3 bought rejection with 50 uA more tail
+current but left 49 degrees at ff_cold and 10 mA. The pole that set it was
+the load mirror's (a 40 by 1 um pair, about 150 MHz), not the folding node,
+as attempt 4 showed. Attempt 5 is the circuit of this release. The quiescent
+current at tt rose from 301 to 344 uA in fast mode and from 52.4 to 55.0 uA
+in eco mode (iq bench).
+
+With both blocks extracted, the least phase margin fell from 57.6 to
+53.5 degrees (ff_cold, 10 mA, fast mode), psr_1mhz_fast stayed at -31.3 dB and
+psr_10mhz_fast moved from -21.3 to -21.1 dB (psr and loop benches at the five
+corners).
+
+Spike at the change from eco to fast
+------------------------------------
+
+When MODE rose, VDD - VSSR jumped by up to 47 mV for about 10 ns (ff_cold,
+mode_toggle bench). The Rz switch was not the cause, because holding it on
+left the spike unchanged. The fast mirror fingers of IBN and IBC idle in eco
+mode with their drains pulled to VDD, and their switches dump about 80 fC
+into the bias lines when they close. IBC jumped from 0.37 to 1.0 V, the
+cascodes pulled the mirror node down, and stage 1 fell by 0.18 V within 2 ns.
+Slowing the switch drive only trimmed the peak to 36 mV. A 2 pF cap_cmim from
+IBN and from IBC to VSS now absorbs the charge, and the peak is 11 mV at worst
+(ff_hot), with 4 mV at the change from fast to eco. Both lines are
+VSS-referred, so the capacitors do not couple ripple into the amplifier.
+
+Shutdown current read negative
+------------------------------
+
+With EN low, the VDD pin current read about -0.5 uA. VSSR was still rising
+toward VDD through the load resistor when it was averaged, and the output
+capacitor's displacement current (687 pF times the slope) came out of the VDD
+pin. EN is now low for 20 us, and iq_off_ua is taken over the last 2 us only
+once VDD - VSSR moves by less than 0.1 mV there.
+
+DC rejection at ss silicon with bcs passives
+--------------------------------------------
+
+At the crossing of ss MOS with bcs passives, 1.15 V and 100 C, psr_dc read
+-39.3 dB in fast mode at 10 mA. Stronger passives raise the bias currents,
+the cascode bias diode (then L 3 um) sat at 0.82 V, and the cascode had only
+0.17 V across it, so stage 1 followed VSS. The diode was shortened to L 2 um,
+which lowers the folding nodes by about 70 mV. psr_dc reads -45.9 dB there,
+and the folding nodes stay at 0.12 V or more in eco mode at ff_cold.
+
+Pass device straps
+------------------
+
+The kit's sheet resistance is 110 mohm/sq on Metal1 and 88 mohm/sq on Metal2
+to Metal5, with 17 ohm a contact and 9 ohm a via (SG13G2 Process
+Specification, sections 2.13 and 2.14). The drain path runs through 2,100
+contacts, 1,500 Via1 and 3,920 Via2 and a Metal3 plate of about 0.9 squares,
+which gives 0.58 mV at 10 mA. The source path runs through 2,450 contacts, the
+Metal1 and Metal2 tie buses (about 22 squares at 0.049 ohm/sq, fed from both
+ends) and the via stacks of the side spines, which gives 1.12 mV. That is
+about 0.17 ohm in all (0.23 ohm at the high end of the sheet resistance),
+under the 0.5 ohm budget. This assumes that the level above takes VSS over
+the Metal4 plate and VSSR across the Metal3 tab; a single-point connection
+adds up to about 0.05 ohm. The figures come from counting the drawn squares
+and cuts of the GDS by hand, not from an extraction.
+
+Against the kit's current limits (same document, section 2.15, 11 years at
+105 C), the 0.16 um Metal1 source strips carry at most 67 uA against 0.36 mA,
+each tie bus end 2 mA against 4.7 mA, the Metal3 plate 10 mA against 68 mA,
+and each contact or via at most 25 uA against 0.3 mA.
+
+Space between two wide lines
+----------------------------
+
+The kit's DRC deck does not flag a space between two wide lines. Two Metal1
+lines 0.4 um wide and 0.21 um apart over a 2 um run gave no M1.e marker, and
+two Metal2 lines 0.5 um wide and 0.23 um apart gave no M2.e marker, while the
+same space beside a narrow line is flagged (the deck's latch-up and metal
+tables run on scratch layouts). The deck compares each metal with its own wide
+part, which hides a gap with a wide shape on both sides. layout/rules.py
+counts these spaces, and tests/test_rules.py holds the case. Metal3 to Metal5
+and TopMetal2 are written the same way in the deck but were not run.
+
 Open observations
 -----------------
 
-These meet their rows but are thin or unexplained, and are kept here until a
-later change deals with them.
+These meet their rows but are thin, and are kept here until a later change
+deals with them.
 
-* The least phase margin is 47.5 degrees, at ff_hot, 0.5 mA, fast mode, against
-  the specification's 45. There stage 1 sits 0.21 V below VDD, its gain drops
-  to about 22, and its pole moves up towards the output pole.
-* When MODE rises (eco to fast), VDD - VSSR jumps by up to 49 mV for about
-  10 ns at ff_cold (mode_toggle bench). The settling row is met because the
-  glitch is over within 20 ns. The gate charge of the Rz switch and the step
-  of the bias currents are the likely causes, which was not yet checked.
-* With EN low and a 0.5 mA resistive load, the VDD pin current reads about
-  -0.5 uA at tt (startup bench, iq_off_ua). Its path was not traced.
+* The folding nodes sit at 0.12 V at ff_cold in eco mode, close to the edge
+  of saturation of the sinks at their eco current. psr_dc in eco mode reads
+  -63.2 dB or better there (CI sign-off run, extracted amplifier).
+* The extracted amplifier has 69 fF from the zero node to VSS, from the
+  bottom plates of Cc. Above the lag zero it couples VSS into stage 1
+  through Cc, and it is included in every extracted figure above.

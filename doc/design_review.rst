@@ -2,11 +2,13 @@ Design review
 =============
 
 The plan of the regulator was reviewed before the first circuit was drawn,
-and a second review of the plan followed. This table keeps every finding in
+a second review of the plan followed, and the first circuit was reviewed
+before layout (rows R3). This table keeps every finding in
 the project's own terms: the case that fails, how serious it is, what was
-done, and which run shows it. "Passes now" refers to the whole sign-off run on
-the schematic (``make signoff``) recorded in the README, unless the row says
-otherwise. Rows whose run does not exist yet say so.
+done, and which run shows it. "Passes now" refers to the whole sign-off run
+of the CI recorded in the README (error amplifier and pass device extracted
+from their layouts, bias reference and output capacitor as schematics),
+unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -26,9 +28,10 @@ otherwise. Rows whose run does not exist yet say so.
      - Stage 1 is a folded cascode whose PMOS load mirror sits at VDD, so its
        output is referred to VDD.
      - psr bench at all corners, both modes, 0.5, 3 and 10 mA (rows psr_dc,
-       psr_1mhz_fast, psr_100khz_eco). The amplifier's own row on its stage 1
-       ripple comes with its drawn configuration, which is not built yet.
-     - yes (own row: not built)
+       psr_1mhz_fast, psr_100khz_eco), and the amplifier's own row
+       amplifier_stage1_ripple in signoff/error_amplifier.toml on its extracted
+       netlist.
+     - yes
    * - DR2
      - A five-transistor stage 1 cannot rise far enough to turn stage 2 off.
        At ff_cold and ff_hot the pass device is forced above the load and VSSR
@@ -44,28 +47,29 @@ otherwise. Rows whose run does not exist yet say so.
      - gm x ro of the pass device is about 9 at 0.20 V and ss_hot, not 20, so
        the rejection at 1 MHz must come from the amplifier's gain.
      - serious
-     - Cc was lowered to 15 pF so that the amplifier's gain at 1 MHz carries
-       the rejection. A single-device run gives gm x ro of 8.9 at ss_hot,
+     - Cc was lowered (15 pF, then 11.9 pF with R3-1) so that the amplifier's
+       gain at 1 MHz carries the rejection. A single-device run gives gm x ro of 8.9 at ss_hot,
        10 mA and 0.20 V, as the finding says.
-     - psr bench at ss_hot, both modes. The pass device's own gm x ro row
-       comes with its drawn configuration, which is not built yet.
-     - yes (own row: not built)
+     - psr bench at ss_hot, both modes, and the pass device's own row
+       pass_gain in signoff/pass_device.toml (gm x ro at 10 mA and 0.2 V).
+     - yes
    * - DR4
      - A transconductance of 50 uS cannot be built without degeneration,
        which 1.15 V has no room for and which multiplies the mirror's
        mismatch. Mismatch reaches 24 to 41 mV.
      - serious
-     - Undegenerated pair of 40 um at L 0.5 um, long sinks (L 2 um) and a long
-       load mirror (L 1 um). The 3 sigma error is 4.6 mV at worst.
+     - Undegenerated pair of 40 um at L 0.5 um. The sinks (L 1 um) and the
+       load mirror (20 by 0.5 um) were shortened with R3-1, and the 3 sigma
+       error is 5.3 mV at worst.
      - mismatch bench, 30 seeds, both modes, all five corners.
      - yes
    * - DR5
      - The load step exceeds 200 mV when the mid-band gain is low and Rz with
        the stage 2 gate capacitance adds 12 to 15 ns.
      - serious
-     - 687 pF of output capacitance, Rz of 3.5 kohm into a 40 um stage 2
-       gate, and no sink beside the diode. The largest excursion is 107 mV,
-       at ff_hot.
+     - 687 pF of output capacitance, Rz of 5.5 kohm at light load into a
+       40 um stage 2 gate, and no sink beside the diode. The largest excursion
+       is 73.7 mV, at ff_hot.
      - load_step bench at all corners.
      - yes
    * - DR6
@@ -73,16 +77,17 @@ otherwise. Rows whose run does not exist yet say so.
        budget, and at ss_cold the phase margin fell to 42 to 46 degrees.
      - serious
      - Seen in simulation too (42.7 degrees at ff_cold with Rz of 5 kohm).
-       Rz was lowered to 3.5 kohm in fast mode and 8.5 kohm in eco mode.
+       Rz was first lowered to 3.5 kohm. Since R3-1 a triode PMOS pulls Rz
+       down to about 3 kohm at 10 mA while it stays 5.5 kohm at 0.5 mA, and
+       the least margin at 10 mA is 53.5 degrees (ff_cold).
      - loop bench at all corners, both modes, 0.5 and 10 mA.
      - yes
    * - DR7
      - A sink beside the stage 2 diode raises the stage 2 gain and pushes the
        unity-gain frequency past the gate pole at 0.5 mA.
      - serious
-     - No sink beside the diode, and N = 25. The least phase margin, 47.5
-       degrees at ff_hot, 0.5 mA, fast mode, is thin against the plan's
-       55 degrees.
+     - No sink beside the diode, and N = 25. The light-load margin was
+       47.5 degrees at ff_hot before R3-1 and is now 55.7 degrees there.
      - loop bench at 0.5 mA, both modes, all corners.
      - yes
    * - DR8
@@ -91,7 +96,7 @@ otherwise. Rows whose run does not exist yet say so.
      - minor
      - EN pulls the stage 1 output to VDD and the pass gate to VSS, and turns
        the bias off.
-     - startup bench, which holds EN low for 10 us and prints vout_off_v and
+     - startup bench, which holds EN low for 20 us and prints vout_off_v and
        iq_off_ua at every corner.
      - yes
    * - DR9
@@ -106,8 +111,9 @@ otherwise. Rows whose run does not exist yet say so.
        than the same width in fingers of 5 um.
      - minor
      - Every device has fingers of 5 um or less.
-     - LVS of the drawn blocks, which are not drawn yet.
-     - not built
+     - LVS of the drawn error amplifier and pass device, which compares
+       every device's width, length and finger count with the schematic.
+     - yes
    * - R2-1
      - A regulator that never starts reads as settled, because settling is
        measured against its own final value, which is 0 V.
@@ -124,6 +130,67 @@ otherwise. Rows whose run does not exist yet say so.
      - serious
      - Project row psr_10mhz_fast, at most -18 dB. With the capacitor on VSS,
        psr_10meg_db reads -14.3 dB at tt and -12.0 dB at ss_hot (run by hand
-       on a copy). The planted fault itself is not built yet.
-     - psr bench at all corners; the fault is listed in signoff/pending.
-     - row yes, fault not built
+       on a copy).
+     - psr bench at all corners, and the planted fault
+       output_capacitor_to_vss.
+     - yes
+   * - R3-1
+     - Margins were thin before layout: psr_1mhz_fast -28.9 dB at ss_hot,
+       phase_margin 47.5 degrees at ff_hot, 0.5 mA, fast mode, and
+       psr_10mhz_fast -18.9 dB at ff silicon, 1.15 V, 100 C.
+     - serious
+     - A triode PMOS lowers Rz as the load grows, Rz rises for the light-load
+       zero, Cc is 11.9 pF, the tail 200 uA, and the load mirror is smaller
+       (five recorded attempts in the design notes). On the extracted core the
+       worst figures are -31.3 dB, 53.5 degrees and -20.1 dB.
+     - psr and loop benches at all corners, and the rows
+       psr_10mhz_fast_low_supply and phase_margin_low_supply.
+     - yes
+   * - R3-2
+     - The bias reference's start-up was shown by a runner of the project's
+       own, outside the sign-off.
+     - minor
+     - The bias bench runs the bias reference alone, loaded as the amplifier
+       loads it, from a 2 us and a 100 us VDD ramp and from EN. The runner is
+       removed.
+     - row bias_startup at every corner.
+     - yes
+   * - R3-3
+     - The EN-low supply current read -0.5 uA, the output capacitor's
+       displacement current.
+     - minor
+     - iq_off_ua is taken once VSSR has settled. The bench also prints the
+       start-up overshoot and the peak at each mode change, and a row reports
+       the ground current at 10 mA. The 47 mV spike at eco to fast came from
+       the charge of the switched mirror fingers, and 2 pF on IBN and IBC
+       brings it to 11 mV.
+     - startup, mode_toggle and iq figures; row ground_current.
+     - yes
+   * - R3-4
+     - The output capacitor returned to VSS had a row but no planted fault.
+     - serious
+     - The patch tests/faults/output_capacitor_to_vss.patch.
+     - fault output_capacitor_to_vss, which must fail psr_10mhz_fast.
+     - yes
+   * - R3-5
+     - The crossings were not run.
+     - serious
+     - Each block's shortest bench ran at seven crossings (doc/crossings.rst).
+       psr_dc missed at ss silicon with bcs passives and was mended, and fast
+       silicon at 1.15 V got rows of its own.
+     - doc/crossings.rst; rows psr_10mhz_fast_low_supply and
+       phase_margin_low_supply.
+     - yes
+   * - R3-6
+     - The kit's LU.b check flags a diffusion only when no part of it lies
+       within 20 um of a tie, so a long row tied at its ends passes.
+     - serious
+     - layout/rules.py measures the largest distance from any point of N+
+       outside a well to a tie, and the wide-metal spacing as the
+       specification gives it. The planted fault ties_one_side keeps the pass
+       device's ties at one end; it reads 30.7 um on the own row. The kit's
+       deck also flags this fault, but only for the five units of the far
+       row, and not the middle row at 23.8 um.
+     - rows pass_lu_b, amplifier_lu_b and the wide-metal rows; fault
+       ties_one_side; tests/test_rules.py.
+     - yes

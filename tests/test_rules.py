@@ -209,24 +209,19 @@ def test_two_top_cells_fail(tmp_path):
     assert "exactly one top cell" in result.stderr
 
 
-def test_netlist_of_the_same_cell_is_taken(tmp_path):
+@pytest.mark.parametrize("subcircuit, passes", [("top", True), ("other", False)])
+def test_netlist_must_hold_the_layout_cell(tmp_path, subcircuit, passes):
     gds = write_gds(tmp_path / "cell.gds", {ACTIV: [tie(0, 0)], PSD: [tie(0, 0)], METAL1: [(0, 0, 1, 1)]})
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("* cells\n.subckt top A B\n.ends\n")
+    netlist.write_text(f"* cells\n.subckt {subcircuit} A B\n.ends\n")
     result = subprocess.run([sys.executable, RULES, gds, "--netlist", str(netlist)],
                             capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    assert "wide_metal_violations = 0" in result.stdout
-
-
-def test_netlist_of_another_cell_fails(tmp_path):
-    gds = write_gds(tmp_path / "cell.gds", {ACTIV: [tie(0, 0)], PSD: [tie(0, 0)], METAL1: [(0, 0, 1, 1)]})
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* cells\n.subckt other A B\n.ends\n")
-    result = subprocess.run([sys.executable, RULES, gds, "--netlist", str(netlist)],
-                            capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "defines no subcircuit top" in result.stderr
+    if passes:
+        assert result.returncode == 0, result.stderr
+        assert "wide_metal_violations = 0" in result.stdout
+    else:
+        assert result.returncode != 0
+        assert "defines no subcircuit top" in result.stderr
 
 
 def test_garbled_file_fails(tmp_path):

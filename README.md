@@ -26,40 +26,81 @@ sg13_lv MOS, cap_cmim and rppd only and needs no off-chip capacitor.
 
 ## Results
 
-The figures below are from the schematic of every block, in the whole
-sign-off run (`make signoff`) of 2026-12-24 on this circuit, taken from its
-spec/table.md. No block is drawn yet, so no figure comes from an extracted
-layout, and the Verilog-A model does not exist yet. Each figure is the worst
-value over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and the
-row's conditions.
+The figures below come from the whole sign-off run of this release's CI on a
+clean clone (`.ci/run`, 2026-12-24), read from its spec/table.md and its run
+folders. The error amplifier and the pass device are simulated from the
+netlists extracted from their drawn layouts (capacitance only). The bias
+reference and the output capacitor are not drawn and are simulated as
+schematics. The sign-off prints every row as "met on the schematic" because
+those two blocks are schematics. Each figure is the worst value over the five
+corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and the row's conditions. The
+Verilog-A model does not exist yet.
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| psr_1mhz_fast | at most -26 dB | -28.86 dB | ss_hot iload=0.01 mode=1 | met on the schematic |
-| psr_100khz_eco | at most -20 dB | -32.14 dB | ss_hot iload=0.01 mode=0 | met on the schematic |
-| psr_dc | at most -40 dB | -45.923 dB | ss_hot iload=0.01 mode=1 | met on the schematic |
-| psr_1mhz_fast_stretch | at most -35 dB | -28.86 dB | ss_hot iload=0.01 mode=1 | missed on the schematic (stretch) |
-| phase_margin | at least 45 deg | 47.516 deg | ff_hot iload=0.0005 mode=1 | met on the schematic |
-| cout_ugb | at least 7.6 mF/s | 25.983 mF/s | ff_hot iload=0.01 mode=1 | met on the schematic |
-| load_step | at most 200 mV | 106.71 mV | ff_hot mode=1 | met on the schematic |
-| mode_toggle | at most 5 us | 0.014588 us | ff_hot iload=0.005 | met on the schematic |
-| startup | at most 20 us | 5.6183 us | ss_cold iload=0.01 mode=0 | met on the schematic |
-| regulation_typical | at least 0.945, at most 0.955 V | 0.95105 V | tt iload=0.0005 mode=1 | met on the schematic |
-| regulation | at least 0.935, at most 0.965 V | 0.95323 V | ff_hot iload=0.0005 mode=1 | met on the schematic |
-| mismatch_3sigma | at least -25, at most 25 mV | -4.6041 mV | ss_hot iload=0.005 mode=0, 3sigma of 30 samples | met on the schematic |
-| iq_fast | at most 400 uA | 301.04 uA | tt iload=0.0005 mode=1 | met on the schematic |
-| iq_eco | at most 60 uA | 52.354 uA | tt iload=0.0005 mode=0 | met on the schematic |
-| model_agreement | at least -3, at most 3 dB | none | - | not measured |
-| area_error_amplifier | no limit | none | - | not measured (stretch) |
-| area_pass_device | no limit | none | - | not measured (stretch) |
-| psr_10mhz_fast | at most -18 dB | -20.741 dB | ss_hot iload=0.01 mode=1 | met on the schematic |
+| row | limit | worst | where |
+|---|---|---|---|
+| psr_1mhz_fast | at most -26 dB | -31.25 dB | ss_hot, 10 mA, fast |
+| psr_100khz_eco | at most -20 dB | -35.45 dB | ss_hot, 10 mA, eco |
+| psr_dc | at most -40 dB | -47.04 dB | ss_hot, 10 mA, fast |
+| psr_1mhz_fast_stretch | at most -35 dB | -31.25 dB, missed (stretch) | ss_hot, 10 mA, fast |
+| phase_margin | at least 45 deg | 53.45 deg | ff_cold, 10 mA, fast |
+| cout_ugb | at least 7.6 mF/s | 32.8 mF/s | ff_hot, 10 mA, fast |
+| load_step | at most 200 mV | 73.7 mV | ff_hot |
+| mode_toggle | at most 5 us | 0.039 us | ff_hot, 5 mA |
+| startup | at most 20 us | 5.83 us | ss_cold, 10 mA, eco |
+| regulation_typical | 0.945 to 0.955 V | 0.9491 to 0.9513 V | tt |
+| regulation | 0.935 to 0.965 V | 0.9484 to 0.9537 V | ff_hot, 0.5 mA, fast |
+| mismatch_3sigma | within 25 mV | -5.25 mV | ss_hot, 5 mA, eco, 30 samples |
+| iq_fast | at most 400 uA | 335.7 uA | tt, 0.5 mA |
+| iq_eco | at most 60 uA | 54.5 uA | tt, 0.5 mA |
+| model_agreement | within 3 dB | not measured | the model is not built yet |
+| psr_10mhz_fast (own) | at most -18 dB | -21.05 dB | ss_hot, 10 mA, fast |
+| psr_10mhz_fast_low_supply (own) | at most -18 dB | -20.08 dB | ff_hot at 1.15 V |
+| phase_margin_low_supply (own) | at least 45 deg | 58.58 deg | ff_cold at 1.15 V, 10 mA, fast |
+| bias_startup (own) | at most 10 us | 4.96 us | ss_cold, eco, 2 us ramp |
 
-The stretch row psr_1mhz_fast_stretch is printed and gates nothing. The row
-psr_10mhz_fast is the project's own: it catches an output capacitor returned
-to VSS, which moves the 1 MHz figure by less than 1 dB. model_agreement has no
-figure until the Verilog-A model exists, and the area rows are reported once
-the blocks are drawn. Every item not yet met or built stands in
-signoff/pending, so the run ends SIGNOFF OPEN.
+The drawn blocks have rows of their own, judged on their extracted netlists
+in the same CI run:
+
+| configuration | row | limit | worst |
+|---|---|---|---|
+| error_amplifier | amplifier_stage1_ripple | at most -27 dB | -36.5 dB (ss_hot, fast) |
+| error_amplifier | amplifier_lu_b | at most 20 um | 6.0 um |
+| error_amplifier | amplifier_wide_metal_spacing | 0 | 0 |
+| pass_device | pass_gain (gm x ro at 10 mA, 0.2 V) | at least 8.2 | 8.45 (ff_hot) |
+| pass_device | pass_lu_b | at most 20 um | 5.5 um |
+| pass_device | pass_wide_metal_spacing | 0 | 0 |
+
+Both drawn blocks pass the kit's DRC (main and extra rules) and match their
+schematics in LVS.
+
+| block | size | area | wiring capacitance |
+|---|---|---|---|
+| error_amplifier | 128.4 x 86.0 um | 11,046 um2 | 261 fF |
+| pass_device | 43.8 x 33.9 um | 1,483 um2 | 402 fF |
+
+![error amplifier layout](doc/error_amplifier.png)
+
+![pass device layout](doc/pass_device.png)
+
+Other figures of the same run (extracted amplifier and pass device):
+
+| figure | value |
+|---|---|
+| ground current at 10 mA, tt | 820 uA fast, 540 uA eco (895 uA worst, ss_cold fast) |
+| shutdown current (EN low, settled) | 0.08 uA at tt, 0.74 uA at worst (ff_hot) |
+| start-up overshoot of VDD - VSSR | 41.6 mV at worst (ff_hot, 0.5 mA, eco) |
+| peak deviation at a mode change, 5 mA | 11.5 mV at worst (ff_hot) |
+| bias currents at tt, fast / eco | IBN 10.0 / 0.67 uA, IBC 10.1 / 2.03 uA, IBP 10.2 / 0.67 uA |
+
+The stretch row psr_1mhz_fast_stretch is printed and gates nothing. The
+project's own rows come from the design review: psr_10mhz_fast catches an
+output capacitor returned to VSS, and the two low-supply rows hold fast
+silicon at 1.15 V, the thinnest crossing (doc/crossings.rst). Two planted
+faults run in every sign-off: output_capacitor_to_vss, which psr_10mhz_fast
+catches (-12.7 dB at ss_hot), and ties_one_side, which keeps the pass
+device's substrate ties at one end and which pass_lu_b catches (30.7 um).
+Every item not yet built stands in signoff/pending, so the regulator's run
+ends SIGNOFF OPEN.
 
 ## Ports of ground_regulator
 
@@ -81,39 +122,53 @@ between the two pins with a zero-volt probe.
 You need the sign-off command `signoff`, which judges every row of the
 specification and is the project's sign-off. Only its last line SIGNOFF PASS
 is signed off. While items stand in signoff/pending the run ends SIGNOFF OPEN.
-You also need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3
-with NumPy and pytest.
+You also need ngspice 45, Magic, Netgen and KLayout, the IHP SG13G2 kit under
+`$PDK_ROOT`, a Python with KLayout's module and the kit's PCells in
+`$PYTHON_EXE` (default /opt/eda/bin/python3), and the system Python 3 with its
+venv module and KLayout's module (Debian's python3-venv and klayout). The
+Makefile builds its own virtual environment in build/venv, with NumPy and
+pytest, the first time it needs one.
 
-Run the regulator's sign-off:
-
-    make signoff
-
-Run the tests (the measurement tests, then the whole sign-off), as CI does:
+Run the tests and the whole sign-off, as CI does:
 
     make check
+
+Run the sign-off alone (it draws the layouts first), or draw the layouts
+into build/gds:
+
+    make signoff
+    make layout
 
 While you design, run one bench at one corner, for example:
 
     signoff sim signoff/regulator.toml psr --corner tt
+    signoff sim signoff/regulator.toml bias --corner tt
+    signoff extract signoff/pass_device.toml pass_device
 
-`make bias-bench` runs the bias reference's own testbench at the five corners.
+The design has no logic: MODE and EN are pins, buffered by transistor
+inverters inside the bias reference. No self-checking logic bench, reset test
+or OpenROAD flow applies.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | circuit/ | one subcircuit per block, and ground_regulator.spice, which wires them |
-| benches/ | one ngspice deck per bench; benches/block/ holds the bias reference's own testbench |
+| benches/ | one ngspice deck per bench; benches/block/ holds the drawn blocks' own benches |
 | measure/ | the post scripts that turn each bench's data into figures |
-| tests/ | pytest tests of the measurements; inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and corners, and the pending list |
-| doc/ | the design review table and the design notes |
+| layout/ | draw.py, which draws the error amplifier and the pass device; rules.py, which measures LU.b and the wide-metal spacing; plot.py |
+| tests/ | pytest tests of the measurements and the rule script; inputs in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations, the locked limits and corners, and the pending list |
+| doc/ | the design review table, the design notes, the crossings and the layout plots |
 
 circuit/output_capacitor.spice is generated by circuit/make_output_capacitor.py
-(`make output-capacitor`).
+(`make output-capacitor`). doc/error_amplifier.png and doc/pass_device.png are
+generated by layout/plot.py from the drawn GDS (`make plots`). GDS, extracted
+netlists and waveforms are built in build/ and never committed.
 
 ## Continuous integration
 
-.ci/run installs the Python packages, then runs `make check`. A whole CI run
-took 386 s for `make check` on 8 cores (CI run of 2026-12-24 on a clean
-clone), against an aim of 30 minutes. Its last lines print signoff/pending.
+.ci/run installs the system packages, then runs `make check`: the pytest
+tests, the layouts, and `signoff run` on signoff/pass_device.toml,
+signoff/error_amplifier.toml and signoff/regulator.toml. Its last lines print
+signoff/pending. WALLTIME
