@@ -181,6 +181,17 @@ Against the kit's current limits (same document, section 2.15, 11 years at
 each tie bus end 2 mA against 4.7 mA, the Metal3 plate 10 mA against 68 mA,
 and each contact or via at most 25 uA against 0.3 mA.
 
+Sign-off time with the extracted core
+-------------------------------------
+
+With both blocks extracted, the first whole CI run took 2074 s against an aim
+of 30 minutes. The regulation, iq and mismatch decks asked for a 2 ns time
+step over 10 us of settled operation, and ngspice takes that as its largest
+step, so each run took several thousand steps of a flat netlist with 300
+pass-device fingers. These decks now step 20 ns and the start-up deck 10 ns.
+The figures at tt agree with the finer runs within 1 mV and 1 %, and the
+next CI run took 653 s.
+
 Space between two wide lines
 ----------------------------
 

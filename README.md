@@ -88,7 +88,7 @@ Other figures of the same run (extracted amplifier and pass device):
 |---|---|
 | ground current at 10 mA, tt | 820 uA fast, 540 uA eco (895 uA worst, ss_cold fast) |
 | shutdown current (EN low, settled) | 0.08 uA at tt, 0.74 uA at worst (ff_hot) |
-| start-up overshoot of VDD - VSSR | 41.6 mV at worst (ff_hot, 0.5 mA, eco) |
+| start-up overshoot of VDD - VSSR | 41.8 mV at worst (ff_hot, 0.5 mA, eco) |
 | peak deviation at a mode change, 5 mA | 11.5 mV at worst (ff_hot) |
 | bias currents at tt, fast / eco | IBN 10.0 / 0.67 uA, IBC 10.1 / 2.03 uA, IBP 10.2 / 0.67 uA |
 
@@ -171,4 +171,5 @@ netlists and waveforms are built in build/ and never committed.
 .ci/run installs the system packages, then runs `make check`: the pytest
 tests, the layouts, and `signoff run` on signoff/pass_device.toml,
 signoff/error_amplifier.toml and signoff/regulator.toml. Its last lines print
-signoff/pending. WALLTIME
+signoff/pending. The CI run of this release took 653 s for `make check` on
+8 cores, on a clean clone, against an aim of 30 minutes.
