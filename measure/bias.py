@@ -2,12 +2,9 @@
 
 import os
 
-import numpy as np
+from measure.waveforms import (MeasureError, band_entry, mean, ramp_and_enable, read_table,
+                               report, segment)
 
-from measure.waveforms import (MeasureError, crossings, mean, midpoint, one_edge_each,
-                               read_table, report, segment)
-
-RAMP_END = 0.999
 BAND = 0.10
 FINAL_WINDOW = 1e-6
 GUARD = 0.5e-6
@@ -21,22 +18,13 @@ def settle_within(t, current, event, stop, label):
         raise MeasureError(f"{label}: the current ends at {final * 1e6:.4g} uA, "
                            f"so the bias did not start")
 
-    # Find the last sample outside the band
+    # Find where the current enters the band for good
     times, values = segment(t, current, event, stop)
-    error = values - final
-    outside = np.nonzero(np.abs(error) > BAND * final)[0]
-    if not len(outside):
-        return 0.0, final
-    last = outside[-1]
-    if times[last] > stop - FINAL_WINDOW:
+    last, instant = band_entry(times, values - final, BAND * final)
+    if last is not None and times[last] > stop - FINAL_WINDOW:
         raise MeasureError(f"{label}: the current is still moving {FINAL_WINDOW * 1e6:g} us "
                            f"before the end of the segment")
-
-    # Interpolate where it enters the band for good
-    edge = BAND * final if error[last] > 0 else -BAND * final
-    fraction = (edge - error[last]) / (error[last + 1] - error[last])
-    instant = times[last] + fraction * (times[last + 1] - times[last])
-    return float((instant - event) * 1e6), final
+    return (instant - event) * 1e6, final
 
 
 def measure(folder):
@@ -44,20 +32,8 @@ def measure(folder):
                             real=["ibn", "ibc", "ibp", "vdd", "en", "idd"])
     vdd, en = vectors["vdd"], vectors["en"]
 
-    # Find the end of the VDD ramp
-    peak = float(np.max(vdd))
-    if peak <= 0:
-        raise MeasureError(f"bias.dat: vdd never rises above 0 V (largest {peak:.3g} V)")
-    ramp_end = next((time for time, sense in crossings(t, vdd, RAMP_END * peak) if sense > 0),
-                    None)
-    if ramp_end is None:
-        raise MeasureError("bias.dat: vdd does not ramp up from below its final level")
-
-    # Find EN falling, then rising, after the ramp
-    after = t >= ramp_end
-    found = [(time, sense) for time, sense in crossings(t, en, midpoint(en[after]))
-             if time >= ramp_end]
-    en_fall, en_rise = one_edge_each(found, "bias.dat: en after the VDD ramp", (-1, 1))
+    # Find the end of the VDD ramp, then EN falling and rising
+    ramp_end, en_fall, en_rise = ramp_and_enable(t, vdd, en, "bias.dat")
 
     # Settle each current after the ramp and after EN
     # The ramp segment stops short of EN falling, where the currents already drop.

@@ -2,12 +2,9 @@
 
 import os
 
-import numpy as np
+from measure.waveforms import (MeasureError, mean, peak_deviation, ramp_and_enable, read_table,
+                               report, segment, settling_time)
 
-from measure.waveforms import (MeasureError, crossings, mean, midpoint, one_edge_each,
-                               peak_deviation, read_table, report, segment, settling_time)
-
-RAMP_END = 0.999
 OFF_WINDOW = 2e-6
 OFF_DRIFT = 0.1e-3
 OFF_GUARD = 0.1e-6
@@ -18,21 +15,8 @@ def measure(folder):
                             real=["vout", "vdd", "en", "ivdd"])
     vout, vdd, en = vectors["vout"], vectors["vdd"], vectors["en"]
 
-    # Find the end of the VDD ramp
-    peak = float(np.max(vdd))
-    if peak <= 0:
-        raise MeasureError(f"startup.dat: vdd never rises above 0 V (largest {peak:.3g} V)")
-    level = RAMP_END * peak
-    if vdd[0] >= level:
-        ramp_end = float(t[0])
-    else:
-        ramp_end = next(time for time, sense in crossings(t, vdd, level) if sense > 0)
-
-    # Find EN falling, then rising, after the ramp
-    after = t >= ramp_end
-    found = [(time, sense) for time, sense in crossings(t, en, midpoint(en[after]))
-             if time >= ramp_end]
-    en_fall, en_rise = one_edge_each(found, "startup.dat: en after the VDD ramp", (-1, 1))
+    # Find the end of the VDD ramp, then EN falling and rising
+    ramp_end, en_fall, en_rise = ramp_and_enable(t, vdd, en, "startup.dat")
 
     # Settle after the ramp and after EN
     ramp = settling_time(t, vout, ramp_end, en_fall, "startup.dat, after the VDD ramp")

@@ -234,24 +234,48 @@ def peak_deviation(t, vout, event, stop, label):
     return above * 1e3, below * 1e3
 
 
+def band_entry(times, error, band):
+    """Index of the last sample outside the band, and when error enters it for good.
+
+    Returns (None, times[0]) when error never leaves the band, and (last, None)
+    when it is still outside at the last sample.
+    """
+    outside = np.nonzero(np.abs(error) > band)[0]
+    if not len(outside):
+        return None, float(times[0])
+    last = outside[-1]
+    if last == len(times) - 1:
+        return last, None
+    edge = band if error[last] > 0 else -band
+    fraction = (edge - error[last]) / (error[last + 1] - error[last])
+    return last, float(times[last] + fraction * (times[last + 1] - times[last]))
+
+
+def ramp_and_enable(t, vdd, en, file_name, ramp_end_fraction=0.999):
+    """End of the VDD ramp, then EN falling and EN rising after it."""
+    peak = float(np.max(vdd))
+    if peak <= 0:
+        raise MeasureError(f"{file_name}: vdd never rises above 0 V (largest {peak:.3g} V)")
+    ramp_end = next((time for time, sense in crossings(t, vdd, ramp_end_fraction * peak)
+                     if sense > 0), None)
+    if ramp_end is None:
+        raise MeasureError(f"{file_name}: vdd does not ramp up from below its final level")
+
+    after = t >= ramp_end
+    found = [(time, sense) for time, sense in crossings(t, en, midpoint(en[after]))
+             if time >= ramp_end]
+    en_fall, en_rise = one_edge_each(found, f"{file_name}: en after the VDD ramp", (-1, 1))
+    return ramp_end, en_fall, en_rise
+
+
 def settling_time(t, vout, event, stop, label):
     """Settling of vout after event, in us, within the segment up to stop."""
     final = final_level(t, vout, event, stop, label)
-
-    # Find the last sample outside the band
     times, values = segment(t, vout, event, stop)
     error = values - final
-    outside = np.nonzero(np.abs(error) > SETTLE_BAND)[0]
-    if not len(outside):
-        return 0.0
-    last = outside[-1]
-    if last == len(times) - 1:
+    last, instant = band_entry(times, error, SETTLE_BAND)
+    if instant is None:
         raise MeasureError(
             f"{label}: vout is still {abs(error[last]) * 1e3:.1f} mV from its final "
             f"value at the end of the segment")
-
-    # Interpolate where it enters the band for good
-    edge = SETTLE_BAND if error[last] > 0 else -SETTLE_BAND
-    fraction = (edge - error[last]) / (error[last + 1] - error[last])
-    instant = times[last] + fraction * (times[last + 1] - times[last])
-    return float((instant - event) * 1e6)
+    return (instant - event) * 1e6
