@@ -25,6 +25,7 @@ TEXT_DATATYPE = 25
 VIA_SIZE = 0.19
 VIA_SPACE = 0.22
 VIA_ARRAY_SPACE = 0.29
+GRID = 0.005
 
 
 def um(value):
@@ -68,15 +69,15 @@ def draw_strap(layout, cell, name, x1, y1, x2, y2):
 
 
 def draw_vias(layout, cell, via, x1, y1, x2, y2, space_x=VIA_ARRAY_SPACE, space_y=VIA_SPACE):
-    """Fill the area with a centred array of vias (or contacts)"""
+    """Fill the area with a centred array of vias (or contacts) on the 5 nm grid"""
+    if x2 - x1 < VIA_SIZE - 1e-6 or y2 - y1 < VIA_SIZE - 1e-6:
+        raise ValueError(f"no room for {via} in ({x1}, {y1}, {x2}, {y2})")
     pitch_x = VIA_SIZE + space_x
     pitch_y = VIA_SIZE + space_y
     columns = int((x2 - x1 - VIA_SIZE) / pitch_x + 1e-6) + 1
     rows = int((y2 - y1 - VIA_SIZE) / pitch_y + 1e-6) + 1
-    if columns < 1 or rows < 1:
-        raise ValueError(f"no room for {via} in ({x1}, {y1}, {x2}, {y2})")
-    left = x1 + (x2 - x1 - (columns - 1) * pitch_x - VIA_SIZE) / 2
-    bottom = y1 + (y2 - y1 - (rows - 1) * pitch_y - VIA_SIZE) / 2
+    left = round((x1 + x2 - (columns - 1) * pitch_x - VIA_SIZE) / 2 / GRID) * GRID
+    bottom = round((y1 + y2 - (rows - 1) * pitch_y - VIA_SIZE) / 2 / GRID) * GRID
     shapes = cell.shapes(layer(layout, via))
     for column in range(columns):
         for row in range(rows):
@@ -249,7 +250,6 @@ def draw_pass_device(layout):
 # Error amplifier
 
 LEAD = 0.21
-GRID = 0.005
 
 
 class Drawing:
@@ -262,20 +262,7 @@ class Drawing:
         shapes.insert(db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
 
     def fill(self, via, x1, y1, x2, y2, space_x=VIA_ARRAY_SPACE, space_y=VIA_ARRAY_SPACE):
-        """Centre an array of vias (or contacts) in the rectangle"""
-        pitch_x = VIA_SIZE + space_x
-        pitch_y = VIA_SIZE + space_y
-        columns = int((x2 - x1 - VIA_SIZE) / pitch_x + 1e-6) + 1
-        rows = int((y2 - y1 - VIA_SIZE) / pitch_y + 1e-6) + 1
-        if x2 - x1 < VIA_SIZE - 1e-6 or y2 - y1 < VIA_SIZE - 1e-6:
-            raise ValueError(f"no room for {via} in ({x1}, {y1}, {x2}, {y2})")
-        left = round((x1 + x2 - (columns - 1) * pitch_x - VIA_SIZE) / 2 / GRID) * GRID
-        bottom = round((y1 + y2 - (rows - 1) * pitch_y - VIA_SIZE) / 2 / GRID) * GRID
-        for column in range(columns):
-            for row in range(rows):
-                x = left + column * pitch_x
-                y = bottom + row * pitch_y
-                self.rect(via, x, y, x + VIA_SIZE, y + VIA_SIZE)
+        draw_vias(self.layout, self.cell, via, x1, y1, x2, y2, space_x, space_y)
 
     def vias(self, level, x1, y1, x2, y2):
         """Fill a rectangle with Via<level>, 0.05 inside it"""
