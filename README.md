@@ -171,5 +171,5 @@ netlists and waveforms are built in build/ and never committed.
 .ci/run installs the system packages, then runs `make check`: the pytest
 tests, the layouts, and `signoff run` on signoff/pass_device.toml,
 signoff/error_amplifier.toml and signoff/regulator.toml. Its last lines print
-signoff/pending. The CI run of this release took 653 s for `make check` on
+signoff/pending. The CI run of this release took 544 s for `make check` on
 8 cores, on a clean clone, against an aim of 30 minutes.
