@@ -3,13 +3,14 @@
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
+MODEL := build/model/ground_regulator.osdi
 CONFIGS := signoff/pass_device.toml signoff/error_amplifier.toml signoff/regulator.toml
 
 # Post scripts run as python3, so the virtual environment comes first on the path
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 # The folder layout/ exists, so the target must be phony
-.PHONY: check venv test layout plots signoff output-capacitor clean
+.PHONY: check venv test layout model plots datasheet signoff output-capacitor clean
 
 check: test signoff
 
@@ -27,15 +28,33 @@ test: venv
 layout:
 	$(PYTHON_EXE) layout/draw.py
 
+# Compile the Verilog-A model for ngspice
+model: $(MODEL)
+
+$(MODEL): model/ground_regulator.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
 plots: layout
 	$(PYTHON_EXE) layout/plot.py
 
 # Run every configuration, then fail if any of them failed
-signoff: venv layout
+signoff: venv layout model
 	@status=0; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || status=1; \
 	done; exit $$status
+
+# Datasheet plots and tables from a whole sign-off run:
+# make datasheet RUN_NAME="CI run of DATE at COMMIT" [RUNS=folder of its build/signoff]
+RUNS ?= build/signoff
+
+$(VENV)/plot-ready: $(VENV)/ready
+	$(PYTHON) -m pip install --quiet matplotlib
+	touch $@
+
+datasheet: $(VENV)/plot-ready
+	$(PYTHON) doc/datasheet.py --runs $(RUNS) --name "$(RUN_NAME)"
 
 output-capacitor:
 	$(PYTHON) circuit/make_output_capacitor.py

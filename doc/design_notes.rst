@@ -204,6 +204,37 @@ part, which hides a gap with a wide shape on both sides. layout/rules.py
 counts these spaces, and tests/test_rules.py holds the case. Metal3 to Metal5
 and TopMetal2 are written the same way in the deck but were not run.
 
+Model fit: leaks in the amplifier's bench
+-----------------------------------------
+
+The first amplifier deck of the model bench held FB to VDD through the 1 Hz
+filter of the ripple bench and isolated the pass gate with 1 MH. At tt, fast
+mode, 10 mA, stage 1 answered VSS with 0.126 at 1 kHz, against 0.072 at
+10 kHz. The filter let a thousandth of VSSR's ripple onto FB at 1 kHz, and
+stage 1's gain of 105 made it a tenth; the 1 MH choke resonated with the
+pass gate near 100 Hz. The fit would have taken both as coupling from VSS.
+The deck now uses 1 F and 1 GH, and stage 1 reads 0.0717 at 1 kHz and
+0.0714 at 10 kHz (single runs on the extracted amplifier).
+
+Model fit: VSS taken at its absolute level
+------------------------------------------
+
+The model first took V(VSS) - V(VDD) as the ripple, so at DC the coupling
+terms saw -1.2 V and moved VDD - VSSR away from the fitted offset.
+tests/test_model_fit.py caught it: with its parameter set the DC level read
+0.9515 V for an expected 0.9495 V. The ripple is now taken from the supply of the fit
+(vdd_op), and the test's DC level agrees within 1 uV.
+
+Compensation fault too close to the limit
+-----------------------------------------
+
+The first compensation fault drew Cc at three times its value. PSR at 1 MHz
+read -24.4 dB at ss_hot on the transistors, 1.6 dB past the limit, and its
+caught margin would depend on the corner spread. At four times, the
+transistors read -23.3 dB and the refitted model -23.2 dB at ss_hot, against
+-31.3 dB without the fault (single runs of the psr and model benches on the
+patched copy, extracted amplifier).
+
 Open observations
 -----------------
 

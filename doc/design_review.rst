@@ -194,3 +194,19 @@ unless the row says otherwise.
      - rows pass_lu_b, amplifier_lu_b and the wide-metal rows; fault
        ties_one_side; tests/test_rules.py.
      - yes
+   * - R3-7
+     - A compensation slip that lowers Cc, or swaps the phase of the Rz
+       switch, raises the loop gain at 1 MHz and improves PSR there. The
+       model, refitted from the faulty amplifier, still agrees with it, so
+       only phase_margin fails and no figure of the model moves.
+     - serious
+     - The planted slip draws Cc at four times its value (about 48 pF), which
+       lowers the loop gain at 1 MHz. The project row model_psr_1mhz holds the
+       model's own PSR at 1 MHz (fast mode, 10 mA) to at most -26 dB. The
+       same patch has two fault entries. With it, run by hand on a copy, the
+       transistors read -23.3 dB at ss_hot and the refitted model -23.2 dB,
+       against -31.3 dB without it. The figures of the CI run's faults are
+       in the README.
+     - faults compensation_cc_transistors (fails psr_1mhz_fast) and
+       compensation_cc_model (fails model_psr_1mhz); tests/test_model_fit.py.
+     - yes

@@ -1,0 +1,76 @@
+* Error amplifier at its operating point, for the model's parameters
+
+.include ../../circuit/bias_reference.spice
+.include ../../circuit/error_amplifier.spice
+.include ../../circuit/pass_device.spice
+.include ../../circuit/output_capacitor.spice
+.param mode=1 iload=10m
+
+* Supplies, quiet until an analysis drives one
+vdd vdd 0 {vdd}
+vss vss 0 0 ac 0
+
+* Reference and pins through their source resistance
+vref vdd vref_source 0.95
+rref vref_source vref 1k
+vmode mode_source vss {mode*vdd}
+rmode mode_source mode 1k
+ven en_source vss {vdd}
+ren en_source en 1k
+
+* Amplifier with its bias reference
+xbias vdd vss en mode ibn ibc ibp en_buf en_bar mode_buf mode_bar bias_reference
+xdut vdd vss vref fb gate ibn ibc ibp en_buf en_bar mode_bar error_amplifier
+
+* Hold the operating point through the pass device at DC only
+* 1 GH passes the gate voltage at DC and isolates the pass gate above 1 Hz, so
+* the amplifier's gate node carries only its own load in the AC runs.
+lgate gate pass_gate 1g
+xpass vssr pass_gate vss pass_device
+xcout vssr vdd output_capacitor
+iload vdd vssr {iload}
+
+* FB follows VSSR at DC and the FB source above 1 uHz
+rfilter vssr fb 1meg
+cfilter fb fb_drive 1
+vfb fb_drive vdd 0 ac 0
+.nodeset v(vssr)={vdd-0.95} v(fb)={vdd-0.95}
+
+* Current into the gate node
+igate 0 gate 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let offset_v = v(fb) - v(vref)
+let vds_v = v(vssr) - v(vss)
+let vgs_v = v(gate) - v(vss)
+let supply_v = v(vdd) - v(vss)
+let supply_a = -i(vdd)
+print offset_v vds_v vgs_v supply_v supply_a > amplifier_op.txt
+
+* Drive FB
+alter vfb acmag = 1
+ac dec 20 1k 100meg
+let stage1 = v(xdut.stage1) - v(vdd)
+let gate = v(gate) - v(vss)
+wrdata amplifier_fb.dat stage1 gate
+
+* Drive VSS
+alter vfb acmag = 0
+alter vss acmag = 1
+ac dec 20 1k 100meg
+let stage1 = v(xdut.stage1) - v(vdd)
+let gate = v(gate) - v(vss)
+wrdata amplifier_vss.dat stage1 gate
+
+* Drive the gate node with current
+alter vss acmag = 0
+alter igate acmag = 1
+ac dec 20 1k 100meg
+let stage1 = v(xdut.stage1) - v(vdd)
+let gate = v(gate) - v(vss)
+wrdata amplifier_gate.dat stage1 gate
+.endc
+.end

@@ -1,0 +1,234 @@
+Ground regulator datasheet
+==========================
+
+A ground-side linear regulator for IHP SG13G2. It sits beside a
+power-management chip whose ground, VSS, carries the ripple of a buck
+converter, and it gives a load domain a quiet return rail. An NMOS pass device
+between VSS and the regulated rail VSSR holds the domain between the clean
+supply VDD and VSSR at 0.95 V, so the domain rides with VDD and not with the
+ground ripple. It needs no off-chip capacitor.
+
+MODE selects one of two bias settings. Fast mode rejects ripple up to a few
+MHz. Eco mode draws about a sixth of the quiescent current and still rejects
+ripple at 100 kHz. The design has no logic: MODE and EN are pins, buffered by
+transistor inverters inside the bias reference. No self-checking logic bench,
+no reset test in Icarus and no OpenROAD flow apply, and the sign-off prints
+logic as not applicable.
+
+Block diagram
+-------------
+
+::
+
+     VDD ──┬──────────────┬─────────────────────┬────────────────┬──── load domain
+           │              │                     │                │       (0.95 V)
+     EN ──►│ bias_        │ error_amplifier     │ output_        │        │
+    MODE ─►│ reference ──►│  stage 1: folded    │ capacitor      │        │
+           │ (rppd-set,   │  PMOS pair, load    │ (687 pF        │        │
+           │  mode-       │  mirror at VDD,     │  cap_cmim,     │        │
+           │  switched    │  Cc + Rz to VDD     │  VSSR to VDD)  │        │
+           │  mirrors)    │  stage 2: PMOS into │       │        │        │
+           │              │  a pass-device unit │       │        │        │
+     VREF ─┼──────────────► (-)         gate ───┼──► pass_device │        │
+           │              │ (+) ◄── SENSE ──────┼───────┴── VSSR ┴────────┘
+     VSS ──┴──────────────┴─────────────────────┴── source and body of the pass device
+
+Stage 1 of the error amplifier is referred to VDD, and stage 2 drives the pass
+gate from a diode that rides with VSS. A VSS step therefore moves the pass
+device's gate and source together, and only its output resistance lets the
+ripple through, which the loop then removes.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Range
+     - Function
+   * - VDD
+     - supply
+     - 1.15 to 1.32 V
+     - clean supply, top of the regulated domain
+   * - VSS
+     - supply
+     - 0 V with ripple
+     - noisy ground and substrate
+   * - VSSR
+     - output
+     - VDD - 0.95 V
+     - regulated return rail of the load domain
+   * - SENSE
+     - input
+     - joined to VSSR
+     - Kelvin sense of VSSR at the load, the error amplifier's input
+   * - VREF
+     - input
+     - VDD - 0.95 V
+     - reference, drives a PMOS gate
+   * - MODE
+     - input
+     - VSS or VDD
+     - high selects fast bias, low selects eco bias
+   * - EN
+     - input
+     - VSS or VDD
+     - high enables; low turns the bias off, stage 1 to VDD and the pass gate
+       to VSS
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - supply VDD - VSS
+     - 1.15 to 1.32 V
+   * - load current from VDD to VSSR
+     - 0.5 to 10 mA
+   * - temperature
+     - -20 to 100 C
+   * - reference
+     - 0.95 V below VDD, from a quiet source
+   * - corners signed off
+     - tt (1.20 V, 27 C); ss_cold and ss_hot (1.15 V, -20 and 100 C, passives
+       wcs); ff_cold and ff_hot (1.32 V, -20 and 100 C, passives bcs)
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - MODE
+     - Bias
+     - Use
+   * - high (VDD)
+     - fast: 10 uA per bias branch, Rz 5.5 kohm
+     - rejection of buck ripple at 1 MHz
+   * - low (VSS)
+     - eco: 0.67 uA to the sinks and the tail, Rz 13 kohm
+     - low quiescent current; rejection at 100 kHz
+
+A change of MODE at 5 mA moves VSSR by a few mV; the row mode_toggle below
+gives its settling time.
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification, with the project's own rows, from the whole
+sign-off run named at the head of the table. The worst value is taken over
+the five corners and the row's conditions. "From" says which netlist made the
+figure: the error amplifier and the pass device are simulated from the
+netlists extracted from their drawn layouts, while the bias reference and the
+output capacitor are schematics; the model rows come from the Verilog-A model
+fitted at each corner. The sign-off labels the regulator's rows "met on the
+schematic" because two of its blocks are schematics.
+
+.. include:: datasheet_results.rst
+
+Rejection
+---------
+
+.. image:: datasheet_psr.png
+
+PSR from 1 kHz to 10 MHz at the typical corner, in both modes at 0.5 and
+10 mA, from the Verilog-A model (model/ground_regulator.va) with its
+parameters fitted from block simulations of the extracted amplifier and pass
+device. The circles are the transistors' own PSR at 100 kHz, 1 MHz and 10 MHz,
+simulated in the same run. The model's error against the transistors at each
+corner:
+
+.. include:: datasheet_model.rst
+
+The model is linear about the load at which it is fitted, so a curve holds
+for that load only. Its largest errors in the table are at DC in eco mode,
+where the model reads lower than the transistors.
+
+Verilog-A model
+---------------
+
+model/ground_regulator.va has the ports of ground_regulator and compiles
+with OpenVAF (``make model``). It is the regulator's small-signal circuit
+about one load current:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Equations
+     - Fitted from
+   * - stage 1
+     - gain a1 into a node with capacitance to VDD (c1) and to VSS (c1v), and
+       Cc in series with Rz to VDD; the offset vos and a coupling kv from VSS
+     - the error amplifier at its operating point: the response of its stage
+       1 output to FB and to VSS
+   * - stage 2 and gate
+     - gm5 from stage 1 into the diode gm6 to VSS, with gds5 to VDD and cg to
+       VSS
+     - the same runs, and a current driven into the GATE pin
+   * - pass device
+     - gm and gds between VSSR and VSS, with Cgs, Cgd and Cds
+     - the pass device alone, its gate and drain held at the amplifier's
+       operating point and driven in turn
+   * - output capacitor
+     - Cout from VSSR to VDD
+     - the output capacitor alone
+   * - supply current
+     - iq from VDD to VSS
+     - the amplifier's operating point
+
+The amplifier's runs hold its operating point through the pass device, the
+output capacitor and the load at DC only: a 1 GH choke isolates the pass gate
+and a 1 F capacitor holds FB to its source above 1 uHz. Stage 1's node is not
+a pin, so only time constants are seen there: the model scales its network to
+r1 = 1 Mohm, and c1, c1v, Cc and Rz are the values on that scale.
+
+MODE blends the fast and eco parameter sets with a tanh of its voltage about
+mid-supply, 50 mV wide, and EN scales the pass current and iq the same way;
+the model has no events. The model bench (``signoff sim
+signoff/regulator.toml model``) fits both modes at 0.5 and 10 mA at each
+corner from the run's netlists, writes a .model card per load, and runs the
+model's PSR deck and the transistors' PSR deck side by side.
+
+Transient response
+------------------
+
+.. image:: datasheet_transients.png
+
+At the typical corner, from the transistors with the extracted core: a 0.5 to
+10 mA load step with 10 ns edges in fast mode, start-up from a VDD ramp and
+from EN, and a mode change at 5 mA.
+
+Currents and matching
+---------------------
+
+.. include:: datasheet_currents.rst
+
+The mismatch samples use the kit's mismatch models with fixed seeds; the row
+mismatch_3sigma holds mean plus and minus three sigma at every corner.
+
+Layout
+------
+
+The error amplifier and the pass device are drawn from the kit's PCells by
+layout/draw.py; their areas are the rows area_error_amplifier and
+area_pass_device above. The bias reference and the output capacitor are not
+drawn.
+
+.. image:: error_amplifier.png
+
+.. image:: pass_device.png
+
+What is not done
+----------------
+
+signoff/pending lists every row still missed. The stretch row
+psr_1mhz_fast_stretch (at most -35 dB) is missed at the slow corners and gates
+nothing; its worst figure is in the table above. The bias reference and the
+output capacitor are not drawn, so their wiring is estimated, not extracted.
+An output trim is left to a later release.
