@@ -12,8 +12,8 @@ import re
 import subprocess
 import sys
 
-from measure.ac import db_at
-from measure.waveforms import MeasureError, read_table
+from measure import psr
+from measure.waveforms import MeasureError
 from model import fit
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -22,9 +22,6 @@ CIRCUIT = os.path.join(ROOT, "circuit")
 
 LOADS = {"full": 10e-3, "light": 0.5e-3}
 MODES = {"fast": 1, "eco": 0}
-
-# Frequencies of the printed figures
-POINTS = {"dc": 1.0, "100k": 1e5, "1meg": 1e6, "10meg": 1e7}
 
 # ngspice prints these when a run goes wrong but may still exit with 0
 FAILURE = re.compile(r"^\s*(error|fatal)\b|doAnalyses|simulation\(s\) aborted|"
@@ -129,13 +126,6 @@ def fit_load(folder, header, netlist, iload, cout):
     return sets["fast"][0], sets["eco"][0], shared
 
 
-def psr_figures(folder, table):
-    """PSR at the printed points from one run's table."""
-    freq, vectors = read_table(os.path.join(folder, table), "frequency", complex=["out"])
-    return {name: db_at(freq, vectors["out"], target, f"{table} at {name}")
-            for name, target in POINTS.items()}
-
-
 def measure(folder, header, netlist):
     """Fit at both loads, run model and transistors, and return the figures."""
     # Output capacitor, once
@@ -157,30 +147,30 @@ def measure(folder, header, netlist):
             with open(os.path.join(run, "model_card.sp"), "w") as handle:
                 handle.write(card)
             simulate(prepare(os.path.join(DECKS, "psr_model.sp"), run, header, netlist, params))
-            model = psr_figures(run, "psr_model.dat")
+            model = psr.measure(run, "psr_model.dat")
             run = os.path.join(folder, load_name, f"transistors_{mode_name}")
             simulate(prepare(os.path.join(ROOT, "benches", "psr.sp"), run, header, netlist,
                              params, with_top=True))
-            transistors = psr_figures(run, "psr.dat")
+            transistors = psr.measure(run)
             results[(load_name, mode_name)] = (model, transistors)
 
     # The judged figure, fast mode at full load, then where else the model holds
     figures = {}
     model, transistors = results[("full", "fast")]
-    figures["psr_1meg_db"] = model["1meg"]
-    figures["psr_1meg_transistor_db"] = transistors["1meg"]
-    figures["psr_1meg_error_db"] = model["1meg"] - transistors["1meg"]
-    figures["psr_10meg_error_db"] = model["10meg"] - transistors["10meg"]
-    figures["psr_dc_db"] = model["dc"]
-    figures["psr_dc_error_db"] = model["dc"] - transistors["dc"]
+    figures["psr_1meg_db"] = model["psr_1meg_db"]
+    figures["psr_1meg_transistor_db"] = transistors["psr_1meg_db"]
+    figures["psr_1meg_error_db"] = model["psr_1meg_db"] - transistors["psr_1meg_db"]
+    figures["psr_10meg_error_db"] = model["psr_10meg_db"] - transistors["psr_10meg_db"]
+    figures["psr_dc_db"] = model["psr_dc_db"]
+    figures["psr_dc_error_db"] = model["psr_dc_db"] - transistors["psr_dc_db"]
     model, transistors = results[("full", "eco")]
-    figures["psr_100k_eco_db"] = model["100k"]
-    figures["psr_100k_eco_error_db"] = model["100k"] - transistors["100k"]
-    figures["psr_dc_eco_error_db"] = model["dc"] - transistors["dc"]
+    figures["psr_100k_eco_db"] = model["psr_100k_db"]
+    figures["psr_100k_eco_error_db"] = model["psr_100k_db"] - transistors["psr_100k_db"]
+    figures["psr_dc_eco_error_db"] = model["psr_dc_db"] - transistors["psr_dc_db"]
     model, transistors = results[("light", "fast")]
-    figures["psr_1meg_light_error_db"] = model["1meg"] - transistors["1meg"]
+    figures["psr_1meg_light_error_db"] = model["psr_1meg_db"] - transistors["psr_1meg_db"]
     model, transistors = results[("light", "eco")]
-    figures["psr_100k_eco_light_error_db"] = model["100k"] - transistors["100k"]
+    figures["psr_100k_eco_light_error_db"] = model["psr_100k_db"] - transistors["psr_100k_db"]
     return figures
 
 
