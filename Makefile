@@ -25,8 +25,11 @@ venv: $(VENV)/ready
 test: venv
 	$(PYTHON) -m pytest -q tests
 
+# The kit's PCell library writes a fixed file name in the temporary folder,
+# so each drawing run gets a folder of its own (faults draw side by side)
 layout:
-	$(PYTHON_EXE) layout/draw.py
+	@tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) layout/draw.py; \
+		status=$$?; rm -rf $$tmp; exit $$status
 
 # Compile the Verilog-A model for ngspice
 model: $(MODEL)

@@ -166,11 +166,11 @@ def runs_of(runs, bench, prefix=""):
     return [os.path.join(folder, name) for name in found]
 
 
-def worst_of(runs, bench, name, prefix="", key=max):
-    """Largest (or, with key=min, smallest) figure over runs, and its run."""
+def worst_of(runs, bench, name, prefix=""):
+    """Largest figure over runs, and its run."""
     values = [(figure_of(folder, name), os.path.basename(folder))
               for folder in runs_of(runs, bench, prefix)]
-    return key(values)
+    return max(values)
 
 
 def simple_table(header, rows, name):
@@ -208,10 +208,8 @@ def current_table(runs, name):
     """Quiescent, ground and shutdown current, and the mismatch spread."""
     rows = []
     for mode, label in ((1, "fast"), (0, "eco")):
-        light = figure_of(os.path.join(runs, "regulator", "spec", "iq",
-                                       f"tt_iload_0.0005_mode_{mode}"), "iq_ua")
-        full = figure_of(os.path.join(runs, "regulator", "spec", "iq",
-                                      f"tt_iload_0.01_mode_{mode}"), "iq_ua")
+        light = figure_of(spec_folder(runs, "iq", f"tt_iload_0.0005_mode_{mode}"), "iq_ua")
+        full = figure_of(spec_folder(runs, "iq", f"tt_iload_0.01_mode_{mode}"), "iq_ua")
         rows.append([f"quiescent current, {label} mode, 0.5 mA, tt", f"{light:.1f} uA"])
         rows.append([f"ground current, {label} mode, 10 mA, tt", f"{full:.1f} uA"])
     worst, where = worst_of(runs, "iq", "iq_ua")
@@ -220,13 +218,11 @@ def current_table(runs, name):
     worst, where = worst_of(runs, "startup", "iq_off_ua")
     rows.append(["shutdown current, EN low, tt", f"{typical:.2f} uA"])
     rows.append(["shutdown current, worst", f"{worst:.2f} uA ({where})"])
-    for corner in ("tt",):
-        for mode, label in ((1, "fast"), (0, "eco")):
-            errors = np.array([figure_of(folder, "vout_error_mv") for folder in
-                               runs_of(runs, "mismatch", f"{corner}_iload_0.005_mode_{mode}_")])
-            rows.append([f"VDD - VSSR - 0.95 V, {len(errors)} mismatch samples, {label}, "
-                         f"5 mA, {corner}",
-                         f"mean {errors.mean():+.2f} mV, sigma {errors.std(ddof=1):.2f} mV"])
+    for mode, label in ((1, "fast"), (0, "eco")):
+        errors = np.array([figure_of(folder, "vout_error_mv") for folder in
+                           runs_of(runs, "mismatch", f"tt_iload_0.005_mode_{mode}_")])
+        rows.append([f"VDD - VSSR - 0.95 V, {len(errors)} mismatch samples, {label}, 5 mA, tt",
+                     f"mean {errors.mean():+.2f} mV, sigma {errors.std(ddof=1):.2f} mV"])
     return simple_table(["figure", "value"], rows, name)
 
 

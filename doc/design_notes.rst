@@ -235,6 +235,17 @@ transistors read -23.3 dB and the refitted model -23.2 dB at ss_hot, against
 -31.3 dB without the fault (single runs of the psr and model benches on the
 patched copy, extracted amplifier).
 
+Two fault builds drawing at once
+--------------------------------
+
+The two entries of the compensation fault rebuild the layout side by side. In
+the first CI run with them, one build failed: the kit's PCell library writes
+via_stack_code_pre.py into the temporary folder under a fixed name and deletes
+it, and the other build had deleted it first. A failed build is no catch, so
+the fault check failed. ``make layout`` now gives each drawing run a
+temporary folder of its own (TMPDIR); three runs started together all
+finished.
+
 Open observations
 -----------------
 
