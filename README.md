@@ -27,14 +27,17 @@ sg13_lv MOS, cap_cmim and rppd only and needs no off-chip capacitor.
 ## Results
 
 The figures below come from the whole sign-off run of this release's CI on a
-clean clone (`.ci/run`, 2026-12-24), read from its spec/table.md and its run
-folders. The error amplifier and the pass device are simulated from the
+clean clone (`.ci/run` on commit 66d4847, 2026-12-24), read from its
+report.json and its run folders. All three configurations end SIGNOFF PASS.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the same run's
+results with the PSR curves, the waveforms and the currents. The error amplifier and the pass device are simulated from the
 netlists extracted from their drawn layouts (capacitance only). The bias
 reference and the output capacitor are not drawn and are simulated as
 schematics. The sign-off prints every row as "met on the schematic" because
 those two blocks are schematics. Each figure is the worst value over the five
 corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and the row's conditions. The
-Verilog-A model does not exist yet.
+model rows come from the Verilog-A model, fitted at each corner from the same
+run's netlists.
 
 | row | limit | worst | where |
 |---|---|---|---|
@@ -52,11 +55,12 @@ Verilog-A model does not exist yet.
 | mismatch_3sigma | within 25 mV | -5.25 mV | ss_hot, 5 mA, eco, 30 samples |
 | iq_fast | at most 400 uA | 335.7 uA | tt, 0.5 mA |
 | iq_eco | at most 60 uA | 54.5 uA | tt, 0.5 mA |
-| model_agreement | within 3 dB | not measured | the model is not built yet |
+| model_agreement (model) | within 3 dB | +0.08 dB (model -35.14, transistors -35.21 dB) | ss_cold, 10 mA, fast |
 | psr_10mhz_fast (own) | at most -18 dB | -21.05 dB | ss_hot, 10 mA, fast |
 | psr_10mhz_fast_low_supply (own) | at most -18 dB | -20.08 dB | ff_hot at 1.15 V |
 | phase_margin_low_supply (own) | at least 45 deg | 58.58 deg | ff_cold at 1.15 V, 10 mA, fast |
 | bias_startup (own) | at most 10 us | 4.96 us | ss_cold, eco, 2 us ramp |
+| model_psr_1mhz (own, model) | at most -26 dB | -31.19 dB | ss_hot, 10 mA, fast |
 
 The drawn blocks have rows of their own, judged on their extracted netlists
 in the same CI run:
@@ -94,13 +98,26 @@ Other figures of the same run (extracted amplifier and pass device):
 
 The stretch row psr_1mhz_fast_stretch is printed and gates nothing. The
 project's own rows come from the design review: psr_10mhz_fast catches an
-output capacitor returned to VSS, and the two low-supply rows hold fast
-silicon at 1.15 V, the thinnest crossing (doc/crossings.rst). Two planted
-faults run in every sign-off: output_capacitor_to_vss, which psr_10mhz_fast
-catches (-12.7 dB at ss_hot), and ties_one_side, which keeps the pass
-device's substrate ties at one end and which pass_lu_b catches (30.7 um).
-Every item not yet built stands in signoff/pending, so the regulator's run
-ends SIGNOFF OPEN.
+output capacitor returned to VSS, the two low-supply rows hold fast silicon
+at 1.15 V, the thinnest crossing (doc/crossings.rst), and model_psr_1mhz holds
+the model's own PSR at 1 MHz, which the compensation fault must move.
+
+The model's error against the transistors at 1 MHz lies between +0.05 and
++0.08 dB over the five corners. At 10 MHz, at 100 kHz in eco mode and at
+0.5 mA it stays within 0.1 dB; its largest error is at DC in eco mode, -0.54
+dB at ss_cold (datasheet, model table).
+
+Planted faults run in every sign-off, each on a patched copy:
+
+| fault | patch | caught by | figure with the fault |
+|---|---|---|---|
+| output_capacitor_to_vss | output capacitor returned to VSS | psr_10mhz_fast | -12.67 dB at ss_hot |
+| compensation_cc_transistors | Cc drawn at four times its value | psr_1mhz_fast | -23.31 dB at ss_hot |
+| compensation_cc_model | the same patch, model refitted | model_psr_1mhz | -23.22 dB at ss_hot |
+| ties_one_side (pass_device) | substrate ties at one end only | pass_lu_b | 30.7 um |
+
+signoff/pending is empty: every row of the specification is built and met.
+The stretch row psr_1mhz_fast_stretch is missed and gates nothing.
 
 ## Ports of ground_regulator
 
@@ -183,5 +200,8 @@ netlists and waveforms are built in build/ and never committed.
 .ci/run installs the system packages, then runs `make check`: the pytest
 tests, the layouts, and `signoff run` on signoff/pass_device.toml,
 signoff/error_amplifier.toml and signoff/regulator.toml. Its last lines print
-signoff/pending. The CI run of this release took 544 s for `make check` on
-8 cores, on a clean clone, against an aim of 30 minutes.
+signoff/pending. The CI run of this release took 1346 s for `make check` on
+8 cores, on a clean clone, against an aim of 30 minutes; its regulator
+sign-off took 1216 s of it. An earlier CI run of this release, which failed
+on the fault build mended since, spent 642 s there; the cause of the
+difference was not examined.
