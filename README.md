@@ -203,5 +203,6 @@ signoff/error_amplifier.toml and signoff/regulator.toml. Its last lines print
 signoff/pending. The CI run of this release took 1346 s for `make check` on
 8 cores, on a clean clone, against an aim of 30 minutes; its regulator
 sign-off took 1216 s of it. An earlier CI run of this release, which failed
-on the fault build mended since, spent 642 s there; the cause of the
-difference was not examined.
+on the fault build mended since, spent 642 s there, and the CI run on commit
+ac407ba, which adds only the datasheet and these results, was green in 695 s
+with the same figures; the cause of the difference was not examined.
