@@ -23,7 +23,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from measure.ac import db_at  # noqa: E402
-from measure.waveforms import MeasureError, read_table  # noqa: E402
+from measure.waveforms import MeasureError, read_table, read_values  # noqa: E402
 
 DOC = os.path.join(ROOT, "doc")
 CONFIGS = ["regulator", "error_amplifier", "pass_device"]
@@ -133,27 +133,13 @@ def results_table(runs, name):
     return "\n".join(lines) + "\n"
 
 
-def printed(folder, log="post.log"):
+def printed(folder, log="post.log", names=()):
     """The figures that a run printed as 'name = number'."""
-    path = os.path.join(folder, log)
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise DatasheetError(f"{path}: {error}")
-    values = {}
-    for line in lines:
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
+    return read_values(os.path.join(folder, log), names)
 
 
 def figure_of(folder, name, log="post.log"):
-    values = printed(folder, log)
-    if name not in values:
-        raise DatasheetError(f"{os.path.join(folder, log)}: no figure {name}")
-    return values[name]
+    return printed(folder, log, [name])[name]
 
 
 def runs_of(runs, bench, prefix=""):

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -132,6 +133,37 @@ def read_table(path, scale, real=(), complex=()):
         else:
             vectors[name] = data[:, index]
     return abscissa, vectors
+
+
+def read_values(path, names):
+    """Values printed as 'name = number' by an ngspice print command.
+
+    Every line must be of that form, and every name in names must be there.
+    """
+    file_name = os.path.basename(path)
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except FileNotFoundError:
+        raise MeasureError(f"{file_name} not found in {os.path.dirname(path)}")
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise MeasureError(f"{file_name}: line {number} is not 'name = value': {line.strip()}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"{file_name}: line {number}: '{match.group(2)}' is not a number")
+        if not math.isfinite(value):
+            raise MeasureError(f"{file_name}: line {number}: {match.group(1)} is {match.group(2)}")
+        values[match.group(1)] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{file_name}: no value for {', '.join(missing)}")
+    return values
 
 
 def write_table(path, scale, abscissa, vectors):

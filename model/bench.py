@@ -13,7 +13,7 @@ import subprocess
 import sys
 
 from measure import psr
-from measure.waveforms import MeasureError
+from measure.waveforms import MeasureError, read_values
 from model import fit
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -102,7 +102,7 @@ def fit_load(folder, header, netlist, iload, cout):
         run = os.path.join(folder, f"amplifier_{mode_name}")
         simulate(prepare(os.path.join(DECKS, "amplifier.sp"), run, header, netlist,
                          {"mode": mode, "iload": iload}))
-        op = fit.read_values(os.path.join(run, "amplifier_op.txt"),
+        op = read_values(os.path.join(run, "amplifier_op.txt"),
                              ["offset_v", "vds_v", "vgs_v", "supply_v", "supply_a"])
         values = fit.amplifier(run)
         values["vos"] = op["offset_v"]
@@ -117,7 +117,7 @@ def fit_load(folder, header, netlist, iload, cout):
     run = os.path.join(folder, "pass_device")
     simulate(prepare(os.path.join(DECKS, "pass_device.sp"), run, header, netlist,
                      {"vgs_op": op["vgs_v"], "vds_op": op["vds_v"]}))
-    drain = fit.read_values(os.path.join(run, "pass_device_op.txt"), ["drain_a"])["drain_a"]
+    drain = read_values(os.path.join(run, "pass_device_op.txt"), ["drain_a"])["drain_a"]
     if abs(drain - iload) > 0.02 * iload:
         raise MeasureError(f"{run}: the pass device carries {drain:.4g} A at the amplifier's "
                            f"operating point, not the load's {iload:.4g} A")
@@ -138,8 +138,6 @@ def measure(folder, header, netlist):
         fast, eco, shared = fit_load(os.path.join(folder, load_name), header, netlist,
                                      iload, cout)
         card = fit.model_card("ground_regulator_fit", fast, eco, shared)
-        with open(os.path.join(folder, f"model_card_{load_name}.sp"), "w") as handle:
-            handle.write(card)
         for mode_name, mode in MODES.items():
             params = {"mode": mode, "iload": iload}
             run = os.path.join(folder, load_name, f"model_{mode_name}")

@@ -6,7 +6,6 @@ the parameters that it sets, in the units of model/ground_regulator.va.
 
 import math
 import os
-import re
 
 import numpy as np
 
@@ -25,34 +24,6 @@ R1 = 1e6
 ITERATIONS = 8
 
 
-def read_values(path, names):
-    """Values printed as 'name = number' by an ngspice print command."""
-    file_name = os.path.basename(path)
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except FileNotFoundError:
-        raise MeasureError(f"{file_name} not found in {os.path.dirname(path)}")
-    values = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if not match:
-            raise MeasureError(f"{file_name}: line {number} is not 'name = number'")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise MeasureError(f"{file_name}: line {number}: '{match.group(2)}' is not a number")
-        if not math.isfinite(value):
-            raise MeasureError(f"{file_name}: line {number}: {match.group(1)} is {match.group(2)}")
-        values[match.group(1)] = value
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise MeasureError(f"{file_name}: no value for {', '.join(missing)}")
-    return values
-
-
 def band(freq, low, high, label):
     """Mask of the sweep points in [low, high], which must hold at least five."""
     mask = (freq >= low * (1 - 1e-9)) & (freq <= high * (1 + 1e-9))
@@ -61,9 +32,9 @@ def band(freq, low, high, label):
     return mask
 
 
-def capacitance(freq, admittance, label, fit_band=BAND):
+def capacitance(freq, admittance, label):
     """Capacitance of a shunt admittance, fitted to its imaginary part."""
-    mask = band(freq, *fit_band, label)
+    mask = band(freq, *BAND, label)
     omega = 2 * math.pi * freq[mask]
     return float(np.dot(omega, admittance[mask].imag) / np.dot(omega, omega))
 
@@ -216,13 +187,13 @@ def output_capacitor(folder, name="output_capacitor"):
 # Parameters that differ between the fast and the eco fits
 MODE_PARAMETERS = ["vos", "a1", "c1", "c1v", "cc", "rz", "kv", "gm5", "gm6", "gds5", "cg", "iq"]
 
-# Parameters of one block fit, shared by both modes
-SHARED_PARAMETERS = ["iop", "vds_op", "vdd_op", "r1", "gmp", "gdsp", "cgs", "cgd", "cds", "cout"]
+# Parameters of one block fit, shared by both modes (r1 is the fit's own scale)
+SHARED_PARAMETERS = ["iop", "vds_op", "vdd_op", "gmp", "gdsp", "cgs", "cgd", "cds", "cout"]
 
 
 def model_card(name, fast, eco, shared):
     """A .model card for the compiled model from the fitted parameter sets."""
-    values = {key: shared[key] for key in SHARED_PARAMETERS if key != "r1"}
+    values = {key: shared[key] for key in SHARED_PARAMETERS}
     values["r1"] = R1
     for key in MODE_PARAMETERS:
         values[f"{key}_f"] = fast[key]

@@ -9,7 +9,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from measure.waveforms import MeasureError, write_table
+from measure.waveforms import MeasureError, read_table, read_values, write_table
 from model import bench, fit
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -91,16 +91,16 @@ def test_garbled_amplifier_table_fails(tmp_path):
 def test_operating_point_values(tmp_path):
     path = tmp_path / "op.txt"
     path.write_text("offset_v = 8.85e-04\nvds_v = 2.5e-01\n")
-    assert fit.read_values(str(path), ["offset_v", "vds_v"]) == {
+    assert read_values(str(path), ["offset_v", "vds_v"]) == {
         "offset_v": 8.85e-4, "vds_v": 0.25}
     with pytest.raises(MeasureError, match="no value for vgs_v"):
-        fit.read_values(str(path), ["offset_v", "vgs_v"])
+        read_values(str(path), ["offset_v", "vgs_v"])
     path.write_text("offset_v = 8.85e-04\nvds_v = abc\n")
     with pytest.raises(MeasureError, match="not a number"):
-        fit.read_values(str(path), ["offset_v"])
+        read_values(str(path), ["offset_v"])
     path.write_text("offset_v 8.85e-04\n")
-    with pytest.raises(MeasureError, match="is not 'name = number'"):
-        fit.read_values(str(path), ["offset_v"])
+    with pytest.raises(MeasureError, match="is not 'name = value'"):
+        read_values(str(path), ["offset_v"])
 
 
 def test_deck_without_the_parameter_fails(tmp_path):
@@ -213,11 +213,10 @@ def test_compiled_model_matches_its_equations(spice_folder, mode, scale):
                                  {"mode": mode, "iload": 10e-3}))
 
     # The DC level is VREF less the offset of the selected mode
-    op = fit.read_values(str(run / "psr_model_op.txt"), ["output_v"])
+    op = read_values(str(run / "psr_model_op.txt"), ["output_v"])
     assert op["output_v"] == pytest.approx(0.95 - 1e-3 * scale, abs=1e-6)
 
     # The response is that of the equations, mode by mode
-    from measure.waveforms import read_table
     freq, vectors = read_table(str(run / "psr_model.dat"), "frequency", complex=["out"])
     expected = -model_response(mode_set(scale), freq)
     error = 20 * np.log10(np.abs(vectors["out"] / expected))
