@@ -15,11 +15,17 @@ rmode mode_source mode 1k
 ven en_source vss {vdd}
 ren en_source en 1k
 
-* regulator with the loop opened at its sense input
-xdut vdd vss vssr sense vref mode en ground_regulator
+* regulator blocks, wired as ground_regulator with the loop opened in the gate line
+* The replica in stage 2 closes a second loop from VSSR to the gate, so the
+* probe sits between the amplifier's gate output and the pass device, where
+* both loops pass.
+xbias vdd vss en mode ibn ibc ibp en_buf en_bar mode_buf mode_bar bias_reference
+xamp vdd vss vref vssr gate pass_gate vssr ibn ibc ibp en_buf en_bar mode_bar error_amplifier
+xpass vssr pass_gate vss pass_device
+xcout vssr vdd output_capacitor
 iload vdd vssr {iload}
-vprobe vssr sense dc 0 ac 1
-iinj 0 vssr dc 0 ac 0
+vprobe gate pass_gate dc 0 ac 1
+iinj 0 gate dc 0 ac 0
 .nodeset v(vssr)={vdd-0.95}
 
 * second output capacitor for its own value
@@ -30,14 +36,14 @@ vcap cref 0 dc 0 ac 1
 set wr_singlescale
 set wr_vecnames
 ac dec 50 1 10g
-let vx = v(vssr)
+let vx = v(gate)
 let ip = i(vprobe)
 let icap = i(vcap)
 wrdata loop_v.dat vx ip icap
 alter vprobe acmag = 0
 alter iinj acmag = 1
 ac dec 50 1 10g
-let vx = v(vssr)
+let vx = v(gate)
 let ip = i(vprobe)
 wrdata loop_i.dat vx ip
 .endc

@@ -23,6 +23,13 @@ iload vdd vssr {iload}
 .control
 set wr_singlescale
 set wr_vecnames
+
+* Print the replica's drain-source voltage at the operating point
+op
+let replica_vds_mv = 1000 * (v(xdut.xamp.replica) - v(vss))
+let pass_vds_mv = 1000 * (v(vssr) - v(vss))
+print replica_vds_mv pass_vds_mv
+
 ac dec 20 1 100meg
 let out = v(vdd) - v(vssr)
 wrdata psr.dat out
