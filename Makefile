@@ -4,7 +4,8 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
 MODEL := build/model/ground_regulator.osdi
-CONFIGS := signoff/pass_device.toml signoff/error_amplifier.toml signoff/regulator.toml
+CONFIGS := signoff/pass_device.toml signoff/error_amplifier.toml signoff/output_capacitor.toml \
+	signoff/regulator.toml
 
 # Post scripts run as python3, so the virtual environment comes first on the path
 export PATH := $(abspath $(VENV))/bin:$(PATH)
@@ -28,8 +29,10 @@ test: venv
 # The kit's PCell library writes a fixed file name in the temporary folder,
 # so each drawing run gets a folder of its own (faults draw side by side)
 layout:
-	@tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) layout/draw.py; \
-		status=$$?; rm -rf $$tmp; exit $$status
+	@for script in layout/draw.py layout/output_capacitor.py; do \
+		tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) $$script; \
+		status=$$?; rm -rf $$tmp; [ $$status -eq 0 ] || exit $$status; \
+	done
 
 # Compile the Verilog-A model for ngspice
 model: $(MODEL)

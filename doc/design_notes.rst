@@ -246,6 +246,71 @@ the fault check failed. ``make layout`` now gives each drawing run a
 temporary folder of its own (TMPDIR); three runs started together all
 finished.
 
+Output capacitor array
+----------------------
+
+The first output capacitor, 96 units of 69 um, held 457,056 um2 of MIM. The
+kit's DRC with the recommended rules allows 174,800 um2 in one GDS (MIM.gR),
+and Cc and the bias hold capacitors take another 10,603 um2. The array is now
+5 rows of 6 units (142,830 um2), drawn by layout/output_capacitor.py from the
+constants of circuit/make_output_capacitor.py, which brings the IP to
+153,433 um2. A scratch array of 7 rows (199,962 um2) was flagged by MIM.gR in
+the kit's deck, and the drawn one is clean.
+
+The units are placed at a pitch of 70.8 um. Their Metal5 bottom plates are
+0.6 um apart, the specification's space beside lines wider than 10 um. That
+puts the MIM layers 1.8 um apart and the TopMetal1 top plates 2.76 um apart,
+above MIM.b (0.6 um) and TM1.b (1.64 um). The kit's deck does not flag a space
+between two wide plates, so the sign-off counts it with layout/rules.py, which
+read 110 violations on a scratch array with a 0.55 um gap.
+
+The largest current in the capacitor comes with the load step, up to 9.5 mA
+before the loop catches up. Ripple gives much less: 100 mV on VSS at 10 MHz,
+rejected to the psr_10mhz_fast limit of -18 dB, drives about 0.17 mA. Every
+strap is 10 um wide, so each can carry the whole 10 mA alone, against
+2 mA/um on Metal5 and 15 mA/um on TopMetal1 (SG13G2 Process Specification,
+section 2.15). The bottom plates are joined on Metal5 across each row and down
+each column to the VDD bus below the array, and the top plates on TopMetal1 to
+the VSSR bus above it. Both buses run the full width of 424 um. At 88 mohm/sq
+the Metal5 bus is about 3.7 ohm from end to end, so the level above should
+join it along its length rather than at one end.
+
+The capacitance from VSSR to VDD, with VDD held, comes from one AC run on the
+extracted netlist and one on the schematic at each corner (capacitance bench of
+signoff/output_capacitor.toml). The extraction adds 0.2 pF of wiring across
+the plates and 0.1 pF from VSSR to the substrate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic
+     - Extracted
+     - Error
+   * - tt
+     - 214.58 pF
+     - 214.89 pF
+     - +0.15 %
+   * - ss_cold
+     - 235.96 pF
+     - 236.27 pF
+     - +0.13 %
+   * - ss_hot
+     - 236.06 pF
+     - 236.38 pF
+     - +0.13 %
+   * - ff_cold
+     - 193.12 pF
+     - 193.43 pF
+     - +0.16 %
+   * - ff_hot
+     - 193.21 pF
+     - 193.52 pF
+     - +0.16 %
+
+The slow corners take the kit's wcs capacitors and the fast ones bcs, so the
+loop sees 193 to 236 pF.
+
 Open observations
 -----------------
 

@@ -39,6 +39,8 @@ WIDE_RULES = [
 
 LU_B_LIMIT = 20.0
 
+CHECKS = ("lu_b", "wide_metal")
+
 # Sides of the polygon that stands in for a circle, so the distance reads high by at most 0.03 %
 DISK_SIDES = 128
 
@@ -200,8 +202,14 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="rules.py", description="Own layout rule checks")
     parser.add_argument("layout", help="GDS file of one drawn block")
     parser.add_argument("--netlist", help="netlist extracted from the same layout, checked for its cell")
+    parser.add_argument("--checks", default=",".join(CHECKS),
+                        help=f"comma-separated checks to run, from {', '.join(CHECKS)} (default: all)")
     args = parser.parse_args(argv[1:])
     path = args.layout
+    checks = [name.strip() for name in args.checks.split(",") if name.strip()]
+    unknown = [name for name in checks if name not in CHECKS]
+    if unknown or not checks:
+        raise RuleError(f"--checks must name some of {', '.join(CHECKS)}, got '{args.checks}'")
 
     # Read the layout
     progress(f"reading {path}")
@@ -209,18 +217,22 @@ def main(argv):
     progress(f"top cell {top.name}, database unit {layout.dbu:g} um")
     if args.netlist is not None:
         check_netlist(args.netlist, top.name)
-    for label, layer in (("Activ", ACTIV), ("Metal1", METALS["metal1"])):
-        if flat_region(layout, top, layer).is_empty():
-            raise RuleError(f"missing layer {label} ({layer[0]}/{layer[1]}) in {path}")
+    if "lu_b" in checks:
+        for label, layer in (("Activ", ACTIV), ("Metal1", METALS["metal1"])):
+            if flat_region(layout, top, layer).is_empty():
+                raise RuleError(f"missing layer {label} ({layer[0]}/{layer[1]}) in {path}")
+    elif all(flat_region(layout, top, layer).is_empty() for layer in METALS.values()):
+        raise RuleError(f"no shapes on any of {', '.join(METALS)} in {path}")
 
-    # Measure both rules
-    distance = check_lu_b(layout, top)
-    counts = check_wide_metal(layout, top)
-
-    print(f"lu_b_distance_um = {distance:.3f}")
-    print(f"wide_metal_violations = {sum(counts.values())}")
-    for name, count in counts.items():
-        print(f"wide_metal_violations_{name} = {count}")
+    # Measure the rules
+    if "lu_b" in checks:
+        distance = check_lu_b(layout, top)
+        print(f"lu_b_distance_um = {distance:.3f}")
+    if "wide_metal" in checks:
+        counts = check_wide_metal(layout, top)
+        print(f"wide_metal_violations = {sum(counts.values())}")
+        for name, count in counts.items():
+            print(f"wide_metal_violations_{name} = {count}")
 
 
 if __name__ == "__main__":

@@ -17,6 +17,7 @@ NWELL = (31, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
 METAL3 = (30, 0)
+METAL5 = (67, 0)
 TOPMETAL2 = (134, 0)
 
 
@@ -177,6 +178,35 @@ def test_metal3_beside_very_wide_line(tmp_path, gap, expected):
 def test_topmetal2_beside_wide_line(tmp_path, gap, expected):
     lines = [(0, 0, 6, 60), (6 + gap, 0, 8 + gap, 60)]
     assert figures(metal_case(tmp_path, TOPMETAL2, lines))["wide_metal_violations_topmetal2"] == expected
+
+
+# Wide-line spacing alone, for a block with no devices
+
+@pytest.mark.parametrize("gap, expected", [(0.55, 1), (0.6, 0)])
+def test_wide_metal_alone_on_capacitor_plates(tmp_path, gap, expected):
+    gds = write_gds(tmp_path / "plates.gds", {METAL5: [(0, 0, 70, 70), (70 + gap, 0, 140 + gap, 70)]})
+    result = subprocess.run([sys.executable, RULES, gds, "--checks", "wide_metal"],
+                            capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0, result.stderr
+    assert f"wide_metal_violations_metal5 = {expected}" in result.stdout
+    assert "lu_b_distance_um" not in result.stdout
+
+
+def test_wide_metal_alone_without_metal_fails(tmp_path):
+    gds = write_gds(tmp_path / "bare.gds", {ACTIV: [tie(0, 0)]})
+    result = subprocess.run([sys.executable, RULES, gds, "--checks", "wide_metal"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no shapes on any of" in result.stderr
+
+
+def test_unknown_check_fails(tmp_path):
+    gds = write_gds(tmp_path / "plates.gds", {METAL5: [(0, 0, 70, 70)]})
+    result = subprocess.run([sys.executable, RULES, gds, "--checks", "lu_b,antenna"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "--checks must name" in result.stderr
 
 
 # Bad inputs

@@ -1,0 +1,1 @@
+* Header with no models, for decks of ideal elements
