@@ -163,6 +163,9 @@ run folders, naming the run:
 
     make datasheet RUN_NAME="CI run of DATE at COMMIT" RUNS=build/signoff
 
+The tables and plots are written into doc/ only when every one of them could
+be made. To write them elsewhere, run `doc/datasheet.py` with `--out FOLDER`.
+
 While you design, run one bench at one corner, for example:
 
     signoff sim signoff/regulator.toml psr --corner tt
@@ -184,7 +187,7 @@ not applicable.
 | measure/ | the post scripts that turn each bench's data into figures |
 | model/ | ground_regulator.va, the Verilog-A model; fit.py, which fits its parameters; bench.py, the model bench |
 | layout/ | draw.py, which draws the error amplifier and the pass device; rules.py, which measures LU.b and the wide-metal spacing; plot.py |
-| tests/ | pytest tests of the measurements and the rule script; inputs in tests/cases/, planted faults in tests/faults/ |
+| tests/ | pytest tests of the measurements, the rule script and the datasheet generator; inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and corners, and the pending list |
 | doc/ | the datasheet and its generator, the design review table, the design notes, the crossings and the layout plots |
 
