@@ -2,21 +2,22 @@
 
 The loop gain is measured with Tian's two-injection method (M. Tian,
 V. Visvanathan, J. Hantgan and K. Kundert, "Striving for small-signal
-stability", IEEE Circuits and Devices Magazine, vol. 17, no. 1, 2001). The loop
-is broken where VSSR feeds the error amplifier's sensing input. In the loop
-bench the sensing input is wired to its own node, sense, and a zero-volt probe
-joins it to vssr, so the operating point is that of the closed loop. A current
-source injects into the vssr side of the probe. Every other connection to
-VSSR stays on the vssr side, so the probe carries nothing but the sensed
-signal. The bench must contain exactly these two lines:
+stability", IEEE Circuits and Devices Magazine, vol. 17, no. 1, 2001). The
+loop is broken in the gate line, between the error amplifier's GATE output and
+the pass device's gate, because the replica in stage 2 closes a second loop
+from VSSR to the gate that a break at the sensing input would leave closed. The
+copy of the replica senses the gate on the pass device's side of the break, so
+every loop through VSSR passes the probe. The operating point is that of the
+closed loop. A current source injects into the amplifier's side of the probe,
+and the bench must contain exactly these two lines:
 
-    vprobe vssr sense dc 0 ac 1
-    iinj 0 vssr dc 0 ac 0
+    vprobe gate pass_gate dc 0 ac 1
+    iinj 0 gate dc 0 ac 0
 
 ngspice drives the current of iinj from its first node through the source into
-its second, so iinj pushes current into vssr. vx is v(vssr), the node at the
+its second, so iinj pushes current into gate. vx is v(gate), the node at the
 positive terminal of vprobe where the current is injected. ip is i(vprobe),
-which ngspice counts positive from vssr through the probe into sense.
+which ngspice counts positive from gate through the probe into pass_gate.
 
 The output capacitance is measured in the same bench on a second instance of
 the output capacitor, connected from node cref to ground and driven by
@@ -31,14 +32,14 @@ frequency:
     set wr_singlescale
     set wr_vecnames
     ac dec 50 1 10g
-    let vx = v(vssr)
+    let vx = v(gate)
     let ip = i(vprobe)
     let icap = i(vcap)
     wrdata loop_v.dat vx ip icap
     alter vprobe acmag = 0
     alter iinj acmag = 1
     ac dec 50 1 10g
-    let vx = v(vssr)
+    let vx = v(gate)
     let ip = i(vprobe)
     wrdata loop_i.dat vx ip
 

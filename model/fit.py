@@ -113,20 +113,23 @@ def stage1_vss(freq, response, values):
     return {"kv": float(kv), "c1v": float(c1v), "c1": float(c1)}
 
 
-def stage2(freq, fb, vss, gate):
-    """Stage 2 and the gate node.
+def stage2(freq, fb, vss, gate, vssr):
+    """Stage 2, the gate node and the replica.
 
-    fb, vss and gate are the (stage1, gate) responses to FB, to VSS and to a
-    1 A current into the gate node. The gate node's admittance is
-    gm6 + gds5 + s cg; stage 2 gives gate = -(gm5 v1 + gds5 vss) / Y.
+    fb, vss, gate and vssr are the (stage1, gate) responses to FB, to VSS, to
+    a 1 A current into the gate node and to VSSR. The gate node's admittance
+    is Y = gm6 + gds5 + s cg. With VSSR held at VDD, stage 2 gives
+    gate Y = -(gm5 v1 + (gds5 - gdsr) vss), and for VSSR alone
+    gate Y = -(gm5 v1 + gdsr vssr).
     """
     admittance = 1 / gate[1]
     total = conductance(freq, admittance, "gate node admittance")
     cg = capacitance(freq, admittance, "gate node admittance")
     low = band(freq, *LOW_BAND, "stage 2")
     gm5 = float(np.mean((-fb[1][low] / fb[0][low] * admittance[low]).real))
-    gds5 = float(np.mean((-(vss[1][low] * admittance[low] + gm5 * vss[0][low])).real))
-    values = positive({"gm5": gm5, "gm6": total - gds5}, "stage 2")
+    gdsr = float(np.mean((-(vssr[1][low] * admittance[low] + gm5 * vssr[0][low])).real))
+    gds5 = gdsr + float(np.mean((-(vss[1][low] * admittance[low] + gm5 * vss[0][low])).real))
+    values = positive({"gm5": gm5, "gm6": total - gds5, "gdsr": gdsr}, "stage 2")
     values.update({"gds5": gds5, "cg": cg})
     return values
 
@@ -152,7 +155,7 @@ def pass_device(freq, gate_drive, drain_drive):
 def amplifier(folder, prefix="amplifier"):
     """Stage 1 and stage 2 parameters from the amplifier deck's tables."""
     runs = {}
-    for drive in ("fb", "vss", "gate"):
+    for drive in ("fb", "vss", "gate", "vssr"):
         freq, vectors = read_table(os.path.join(folder, f"{prefix}_{drive}.dat"), "frequency",
                                    complex=["stage1", "gate"])
         if drive != "fb" and not np.array_equal(freq, runs["fb"][0]):
@@ -161,7 +164,7 @@ def amplifier(folder, prefix="amplifier"):
     freq = runs["fb"][0]
     values = stage1(freq, runs["fb"][1][0])
     values.update(stage1_vss(freq, runs["vss"][1][0], values))
-    values.update(stage2(freq, runs["fb"][1], runs["vss"][1], runs["gate"][1]))
+    values.update(stage2(freq, runs["fb"][1], runs["vss"][1], runs["gate"][1], runs["vssr"][1]))
     return values
 
 
@@ -185,7 +188,8 @@ def output_capacitor(folder, name="output_capacitor"):
 
 
 # Parameters that differ between the fast and the eco fits
-MODE_PARAMETERS = ["vos", "a1", "c1", "c1v", "cc", "rz", "kv", "gm5", "gm6", "gds5", "cg", "iq"]
+MODE_PARAMETERS = ["vos", "a1", "c1", "c1v", "cc", "rz", "kv", "gm5", "gm6", "gds5", "gdsr", "cg",
+                   "iq"]
 
 # Parameters of one block fit, shared by both modes (r1 is the fit's own scale)
 SHARED_PARAMETERS = ["iop", "vds_op", "vdd_op", "gmp", "gdsp", "cgs", "cgd", "cds", "cout"]

@@ -35,10 +35,11 @@ module ground_regulator(VDD, VSS, VSSR, SENSE, VREF, MODE, EN);
     parameter real rz_f = 1e4 from (0:inf), rz_e = 1e4 from (0:inf);       // lag resistor (ohm)
     parameter real kv_f = 0, kv_e = 0;                           // VSS to stage 1 at DC (V/V)
 
-    // Stage 2: PMOS into the diode that the pass device mirrors
+    // Stage 2: PMOS into the cascoded replica that the pass device mirrors
     parameter real gm5_f = 1e-3 from (0:inf), gm5_e = 1e-3 from (0:inf);   // stage 2 transconductance (S)
-    parameter real gm6_f = 1e-3 from (0:inf), gm6_e = 1e-3 from (0:inf);   // diode conductance to VSS (S)
+    parameter real gm6_f = 1e-3 from (0:inf), gm6_e = 1e-3 from (0:inf);   // replica conductance to VSS (S)
     parameter real gds5_f = 0, gds5_e = 0;                       // gate conductance to VDD (S)
+    parameter real gdsr_f = 0, gdsr_e = 0;                       // replica drain conductance, drain held at VSSR (S)
     parameter real cg_f = 0, cg_e = 0;                           // gate node capacitance to VSS (F)
 
     // Pass device, output capacitor and supply current
@@ -53,7 +54,7 @@ module ground_regulator(VDD, VSS, VSSR, SENSE, VREF, MODE, EN);
     // Width of the MODE and EN blends (V)
     parameter real vblend = 0.05 from (0:inf);
 
-    real w, e, vos, a1, c1, c1v, cc, rz, kv, gm5, gm6, gds5, cg, iq;
+    real w, e, vos, a1, c1, c1v, cc, rz, kv, gm5, gm6, gds5, gdsr, cg, iq;
     real vin, vss_ripple, vgd;
 
     analog begin
@@ -70,6 +71,7 @@ module ground_regulator(VDD, VSS, VSSR, SENSE, VREF, MODE, EN);
         gm5 = gm5_e + w * (gm5_f - gm5_e);
         gm6 = gm6_e + w * (gm6_f - gm6_e);
         gds5 = gds5_e + w * (gds5_f - gds5_e);
+        gdsr = gdsr_e + w * (gdsr_f - gdsr_e);
         cg = cg_e + w * (cg_f - cg_e);
         iq = iq_e + w * (iq_f - iq_e);
 
@@ -83,8 +85,12 @@ module ground_regulator(VDD, VSS, VSSR, SENSE, VREF, MODE, EN);
         I(s1, z) <+ cc * ddt(V(s1, z));
         I(z) <+ V(z) / rz;
 
-        // Stage 2: gm5 drives the diode gm6, with gds5 to VDD and cg to VSS
+        // Stage 2: gm5 drives the replica gm6, with gds5 to VDD and cg to VSS
         I(g) <+ gm5 * V(s1) + gm6 * V(g) + gds5 * (V(g) + vss_ripple) + cg * ddt(V(g));
+
+        // Replica drain: its cascode holds it at VSSR, so its current follows VSSR - VSS.
+        // The gate then rises by v gdsr / gm6 when VSS falls by v, which cancels gdsp.
+        I(g) <+ gdsr * (V(VSSR, VSS) - vds_op);
 
         // Pass device: gm and ro between VSSR and VSS, and its gate charge
         I(VSSR, VSS) <+ e * (iop + gmp * V(g)) + gdsp * (V(VSSR, VSS) - vds_op);

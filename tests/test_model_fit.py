@@ -19,7 +19,7 @@ S = 2j * math.pi * FREQ
 
 # A known stage 1: r1 = fit.R1 with these elements
 STAGE1 = {"a1": 150.0, "c1": 30e-15, "c1v": 12e-15, "cc": 1.5e-12, "rz": 25e3, "kv": 0.06}
-STAGE2 = {"gm5": 4.7e-3, "gm6": 7.3e-3, "gds5": 0.3e-3, "cg": 0.35e-12}
+STAGE2 = {"gm5": 4.7e-3, "gm6": 7.3e-3, "gds5": 0.3e-3, "gdsr": 0.45e-3, "cg": 0.35e-12}
 
 
 def known_shape():
@@ -36,9 +36,12 @@ def known_amplifier(folder):
     stage1 = -STAGE1["a1"] * shape
     runs["fb"] = (stage1, -STAGE2["gm5"] * stage1 / admittance)
     stage1 = (STAGE1["kv"] + S * fit.R1 * STAGE1["c1v"]) * shape
-    runs["vss"] = (stage1, -(STAGE2["gm5"] * stage1 + STAGE2["gds5"]) / admittance)
+    runs["vss"] = (stage1, -(STAGE2["gm5"] * stage1 + STAGE2["gds5"] - STAGE2["gdsr"])
+                   / admittance)
     gate = 1 / admittance
     runs["gate"] = (1e-4 * gate, gate)
+    stage1 = 0.02 * shape
+    runs["vssr"] = (stage1, -(STAGE2["gm5"] * stage1 + STAGE2["gdsr"]) / admittance)
     for drive, (stage1, gate) in runs.items():
         write_table(os.path.join(folder, f"amplifier_{drive}.dat"), "frequency", FREQ,
                     {"stage1": stage1, "gate": gate})
@@ -62,6 +65,25 @@ def test_amplifier_fit_tells_the_two_stages_apart(tmp_path):
         STAGE2["gm5"] /= 2
     assert values["gm5"] == pytest.approx(2 * STAGE2["gm5"], rel=0.01)
     assert values["a1"] == pytest.approx(STAGE1["a1"], rel=0.01)
+
+
+def test_amplifier_fit_tells_the_replica_from_stage_2(tmp_path):
+    # Double gdsr: the replica term follows, gds5 does not
+    STAGE2["gdsr"] *= 2
+    try:
+        known_amplifier(str(tmp_path))
+        values = fit.amplifier(str(tmp_path))
+    finally:
+        STAGE2["gdsr"] /= 2
+    assert values["gdsr"] == pytest.approx(2 * STAGE2["gdsr"], rel=0.01)
+    assert values["gds5"] == pytest.approx(STAGE2["gds5"], rel=0.01)
+
+
+def test_missing_replica_table_fails(tmp_path):
+    known_amplifier(str(tmp_path))
+    os.remove(tmp_path / "amplifier_vssr.dat")
+    with pytest.raises(MeasureError, match="amplifier_vssr.dat not found"):
+        fit.amplifier(str(tmp_path))
 
 
 def test_stage1_without_a_lag_network_fails():
@@ -188,10 +210,10 @@ def model_response(values, freq):
             [1 / fit.R1 + s * (p["c1"] + p["c1v"] + p["cc"]), -s * p["cc"], 0,
              p["a1"] / fit.R1],
             [-s * p["cc"], s * p["cc"] + 1 / p["rz"], 0, 0],
-            [p["gm5"], 0, total, -s * p["cgd"]],
+            [p["gm5"], 0, total, -s * p["cgd"] + p["gdsr"]],
             [0, 0, p["gmp"] - s * p["cgd"], p["gdsp"] + s * (p["cds"] + p["cgd"] + p["cout"])]])
         vector = np.array([p["kv"] / fit.R1 + s * p["c1v"], 0,
-                           -p["gds5"] - s * p["cgd"],
+                           -p["gds5"] - s * p["cgd"] + p["gdsr"],
                            p["gdsp"] + s * (p["cds"] + p["cgd"])])
         result.append(np.linalg.solve(matrix, vector)[3])
     return np.array(result)

@@ -20,7 +20,7 @@ ren en_source en 1k
 
 * Amplifier with its bias reference
 xbias vdd vss en mode ibn ibc ibp en_buf en_bar mode_buf mode_bar bias_reference
-xdut vdd vss vref fb gate ibn ibc ibp en_buf en_bar mode_bar error_amplifier
+xdut vdd vss vref fb gate gate vssr ibn ibc ibp en_buf en_bar mode_bar error_amplifier
 
 * Hold the operating point through the pass device at DC only
 * 1 GH passes the gate voltage at DC and isolates the pass gate above 1 Hz, so
@@ -29,6 +29,10 @@ lgate gate pass_gate 1g
 xpass vssr pass_gate vss pass_device
 xcout vssr vdd output_capacitor
 iload vdd vssr {iload}
+
+* Hold VSSR at VDD above 1 uHz, or drive it
+cvssr vssr vssr_drive 1
+vvssr vssr_drive vdd 0 ac 0
 
 * FB follows VSSR at DC and the FB source above 1 uHz
 rfilter vssr fb 1meg
@@ -72,5 +76,13 @@ ac dec 20 1k 100meg
 let stage1 = v(xdut.stage1) - v(vdd)
 let gate = v(gate) - v(vss)
 wrdata amplifier_gate.dat stage1 gate
+
+* Drive VSSR, which the replica's drain follows
+alter igate acmag = 0
+alter vvssr acmag = 1
+ac dec 20 1k 100meg
+let stage1 = v(xdut.stage1) - v(vdd)
+let gate = v(gate) - v(vss)
+wrdata amplifier_vssr.dat stage1 gate
 .endc
 .end
