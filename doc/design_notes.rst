@@ -311,6 +311,100 @@ the plates and 0.1 pF from VSSR to the substrate.
 The slow corners take the kit's wcs capacitors and the fast ones bcs, so the
 loop sees 193 to 236 pF.
 
+Loop re-closed around the smaller capacitor
+-------------------------------------------
+
+With 30 units (214 pF at tt) in place of 687 pF and the amplifier unchanged,
+the unity-gain frequency at 10 mA in fast mode rose to 147 to 201 MHz and the
+phase margin fell to 17.7 degrees at ff_cold (loop bench, schematic). The gain
+above the lag zero had to fall by about the ratio of the capacitors. The stage
+2 PMOS was narrowed from 40 um to 15 um, which lowers gm5 / gm6 and with it
+A_mid, and also lowers the stage 1 node's capacitance. The unity-gain
+frequency at 10 mA then lies between 80 and 122 MHz, and the least phase
+margin at 0.5 and 10 mA was 51 degrees (ff_cold, 0.5 mA, fast mode).
+
+Rz in fast mode was then tried at three lengths of xrz1. Each row ran the loop
+bench and the scratch load step (the load_step deck with a 4 ns step limit) on
+the schematic with ``signoff sim`` in the working tree of commit 09a4930.
+
+.. list-table::
+   :header-rows: 1
+
+   * - xrz1
+     - Phase margin, 0.5 mA fast, ff_cold
+     - Phase margin, 10 mA fast, ff_cold
+     - Phase margin, 0.1 mA fast, ff_hot
+     - Load step, ff_hot
+   * - 20.3 um (5.5 kohm)
+     - 51.0 deg
+     - 51.9 deg
+     - 32.6 deg
+     - 104.0 mV
+   * - 15 um (4.0 kohm)
+     - 54.3 deg
+     - 57.7 deg
+     - 25.7 deg
+     - 129.9 mV
+   * - 17.5 um (4.7 kohm)
+     - 53.0 deg
+     - 54.8 deg
+     - 29.3 deg
+     - 114.7 mV
+
+A lower Rz lowers the light-load crossover and widens the margin at 0.5 and
+10 mA, but it raises the zero, which costs margin at 0.1 mA, and it slows the
+load step's first response. 17.5 um was kept.
+
+Cancelling the pass device's ro path
+------------------------------------
+
+The stage 2 load is now a replica of one pass unit (xm6) whose drain is held
+by a cascode (xmcas). The cascode's gate comes from a diode (xmcd) returned to
+VSSR and fed with 1/24 of the replica's current, at a third of the cascode's
+current density, so the replica's drain sits 50 mV (ss_cold, 10 mA) to
+163 mV (ff_hot, 0.5 mA) below VSSR. At 1 MHz the rejection went from -31.3 dB
+to between -40.6 dB (ff_hot) and -45.8 dB (ss_cold) at 10 mA, and to -36.9 dB
+at worst at 0.5 mA (psr bench, schematic, with the 214 pF capacitor).
+
+Two failures came first, both in the loop bench, which read a loop-gain phase
+of -180 degrees at 1 Hz at every corner:
+
+* In the first version the diode's current came from a one-eighth copy of the
+  stage 2 PMOS, driven by stage 1. That copy closes a positive loop from VSSR
+  through stage 1 and the diode back into VSSR, which passes neither the
+  sensing input nor the gate line, so no single break opens it. Broken in the
+  gate line, the rest of the circuit had a pole in the right half-plane.
+* The diode's current was then mirrored from a small NMOS (xmcn) whose gate
+  is the pass gate. With its gate on the amplifier's side of the break, the
+  same loop stayed closed.
+
+The copy NMOS now senses the gate at the pass device, through its own port
+GATE_SENSE, which the top level joins to the gate line beside the pass
+device. The loop bench breaks the gate line between GATE and the pass device,
+with GATE_SENSE on the pass device's side, so the main loop, the replica's
+loop through its cascode and the copy's loop all pass the probe.
+
+Faults that the cancellation hides
+----------------------------------
+
+The cancellation carries the rejection that the loop gain carried before, so
+two planted faults no longer fail the rows that caught them:
+
+* Cc drawn at four times its value read -30.4 dB at 1 MHz at ff_hot (10 mA,
+  fast) and -34.8 dB at tt, and ten times its value -26.9 dB, against the
+  -26 dB of psr_1mhz_fast. The refitted model read -30.5 dB at ff_hot with
+  four times Cc.
+* The output capacitor returned to VSS read -18.3 dB at 10 MHz at ss_hot,
+  -19.0 dB at ff_hot and -20.2 dB at tt, against the -18 dB of
+  psr_10mhz_fast.
+
+Both faults now gate on rows that hold the cancelled design's own level:
+psr_1mhz_fast_cancelled and model_psr_1mhz_cancelled (at most -33 dB) for the
+Cc fault, and psr_10mhz_fast_cancelled (at most -22 dB) for the capacitor
+returned to VSS. The figures above come from the psr and model benches on the
+schematic of commit 09a4930 (the model with the fit of commit fe800e4), with
+each change made by hand in a working copy.
+
 Open observations
 -----------------
 
