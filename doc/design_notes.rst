@@ -384,6 +384,73 @@ device. The loop bench breaks the gate line between GATE and the pass device,
 with GATE_SENSE on the pass device's side, so the main loop, the replica's
 loop through its cascode and the copy's loop all pass the probe.
 
+The diode's width sets how far below VSSR the replica's drain sits. Three
+widths were run through the psr bench at the five corners (schematic, working
+tree of commit 09a4930, fast mode):
+
+.. list-table::
+   :header-rows: 1
+
+   * - xmcd
+     - Replica drain below VSSR, ss_hot, 10 mA
+     - Worst PSR 1 MHz, 10 mA
+     - Worst PSR 1 MHz, 0.5 and 3 mA
+     - PSR at DC, ss_hot, 10 mA
+   * - 5 um, half the cascode's current density
+     - 43 mV
+     - -39.5 dB (ff_hot)
+     - -36.7 dB (ff_hot)
+     - -44.0 dB
+   * - 7.5 um, a third
+     - 55 mV
+     - -40.6 dB (ff_hot)
+     - -36.9 dB (ff_hot)
+     - -45.3 dB
+   * - 10 um, a quarter
+     - 70 mV
+     - -41.7 dB (ff_hot)
+     - -37.0 dB (ff_hot)
+     - -47.3 dB
+
+A replica drain further below VSSR over-cancels a little, which offsets the
+cascode's own finite gain (the replica's drain still follows VSS by about
+1 / (gm ro) of the cascode). The 7.5 um diode was kept, because the error
+amplifier was being redrawn with it, and it holds the drain 50 to 55 mV below
+VSSR at the slow corners.
+
+Phase margin below the specified load
+-------------------------------------
+
+At 0.1 mA the unity-gain frequency in fast mode (3.9 to 9.4 MHz) lies close
+to the lag zero (about 2.8 MHz) and to the gate pole, and the phase margin is
+29.3 degrees at ff_hot and 33.4 degrees at ff_cold. Two attempts on Cc were run
+with the loop bench (schematic, working tree of commit 09a4930):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cc
+     - Phase margin 0.1 mA fast, ff_hot / ff_cold
+     - Phase margin 0.1 mA eco, ff_hot
+     - PSR 1 MHz, 10 mA fast, ff_hot
+   * - 11.9 pF (2 units), as built
+     - 29.3 / 33.4 deg
+     - 43.8 deg
+     - -40.6 dB
+   * - 17.9 pF (3 units)
+     - 38.0 / 41.5 deg
+     - 51.8 deg
+     - not run
+   * - 23.8 pF (4 units)
+     - 43.8 / 46.1 deg
+     - 57.8 deg
+     - -35.1 dB
+
+Twice the Cc still misses 45 degrees at ff_hot, costs 5.5 dB of the main
+figure and 7,938 um2 of MIM, so Cc stays at 11.9 pF. The row
+phase_margin_light_load stays a stretch row, and the datasheet gives 0.3 mA
+as the lightest load with 45 degrees (row phase_margin_minimum_load).
+
 Faults that the cancellation hides
 ----------------------------------
 
