@@ -421,10 +421,9 @@ VSSR at the slow corners.
 Phase margin below the specified load
 -------------------------------------
 
-At 0.1 mA the unity-gain frequency in fast mode (3.9 MHz at ff_hot, 7.0 MHz at
-ff_cold) lies close
-to the lag zero (about 2.8 MHz) and to the gate pole, and the phase margin is
-29.3 degrees at ff_hot and 33.4 degrees at ff_cold. Two attempts on Cc were run
+At 0.1 mA the unity-gain frequency in fast mode (3.9 MHz at ff_hot, 7.0 MHz
+at ff_cold) lies close to the lag zero (about 2.8 MHz) and to the gate pole,
+and the phase margin is 29.3 degrees at ff_hot and 33.4 degrees at ff_cold. Two attempts on Cc were run
 with the loop bench (schematic, working tree of commit 09a4930):
 
 .. list-table::
