@@ -17,7 +17,7 @@ from measure.waveforms import MeasureError, read_table, read_values  # noqa: E40
 
 DOC = os.path.join(ROOT, "doc")
 SIGNOFF = os.path.join(ROOT, "signoff")
-CONFIGS = ["regulator", "error_amplifier", "pass_device"]
+CONFIGS = ["regulator", "error_amplifier", "pass_device", "output_capacitor"]
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 LOADS = {"full": "10 mA", "light": "0.5 mA"}
 MODES = {"fast": "fast", "eco": "eco"}
@@ -81,12 +81,12 @@ def spec_rows(config, configs=SIGNOFF):
 def source(config, name):
     """Which netlist a row's figure comes from."""
     if name.startswith("model"):
-        return "model, fitted from the extracted amplifier and pass device"
+        return "model, fitted from the extracted amplifier, pass device and capacitor"
     if name.startswith("area"):
         return "drawn layout"
     if config != "regulator":
         return "extracted layout"
-    return "transistors: amplifier and pass device extracted, bias and capacitor schematic"
+    return "transistors: amplifier, pass device and capacitor extracted, bias schematic"
 
 
 ITEM = re.compile(r"(?P<value>[-+0-9.e]+)(?: (?P<unit>[^\s(]+))? \((?P<limit>[^)]*)\) "

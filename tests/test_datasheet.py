@@ -22,8 +22,8 @@ datasheet = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(datasheet)
 DatasheetError = datasheet.DatasheetError
 
-TRANSISTORS = "transistors: amplifier and pass device extracted, bias and capacitor schematic"
-MODEL = "model, fitted from the extracted amplifier and pass device"
+TRANSISTORS = "transistors: amplifier, pass device and capacitor extracted, bias schematic"
+MODEL = "model, fitted from the extracted amplifier, pass device and capacitor"
 
 
 def rows(*cells):
@@ -63,7 +63,9 @@ def test_results_table():
                ("error_amplifier: amplifier_lu_b", "LU.b distance", "at most 20", "6.02 um",
                 "tt", "extracted layout"),
                ("pass_device: pass_gain", "gm x ro at 10 mA", "at least 8.2", "8.4512",
-                "ff_hot", "extracted layout")))
+                "ff_hot", "extracted layout"),
+               ("output_capacitor: capacitor_error", "extracted against schematic",
+                "at least -5, at most 5", "0.16 %", "ff_hot", "extracted layout")))
     assert datasheet.results_table(RUN, NAME, CONFIGS) == expected
 
 
