@@ -443,28 +443,77 @@ def draw_error_amplifier(layout):
         d.rect("Metal1", 8.0, y1 + 0.03, sinks.x + 0.5, y2 - 0.03)
     d.label("Metal1", "VSS", 8.1, 2.0, 8.9, 4.0)
 
-    # Place the stage 2 diode and the pass gate clamp on the sinks' upper tie
+    # Place the pass gate clamp on the sinks' upper tie
     y_mid = 7.0
     source_end = tie_mid[1] - 0.2
-    diode = Row(d, "nmos", 0.15, 5.0, 12, 13.0, y_mid)
-    gate = diode.bar(range(12), "top")
-    for strip in range(0, 13, 2):
-        diode.lead(strip, source_end, diode.top)
-    for strip in range(1, 12, 2):
-        diode.lead(strip, y_mid, gate)
-    m2_bar(d, diode.gate_centre(0) - 0.2, diode.gate_centre(11) + 0.2, gate)
-    clamp = Row(d, "nmos", 0.13, 2.0, 1, diode.right + 0.8, y_mid)
-    clamp.lead(0, clamp.y, gate)
-    clamp.lead(1, source_end, clamp.top)
-    d.rect("Metal1", diode.gate_centre(11), gate - 0.13, clamp.strip(0) + LEAD / 2, gate + 0.13)
-    x = clamp.strip(0)
+    clamp = Row(d, "nmos", 0.13, 2.0, 1, 10.5, y_mid)
+    clamp.lead(0, source_end, clamp.top)
+    x = clamp.strip(1)
     head = y_mid - POLY_END - 0.2
     gate_head(d, x, head, (*clamp.gate(0), y_mid - POLY_END))
     d.rect("Metal2", 9.5, head - 0.2, x, head + 0.2)
     d.label("Metal2", "EN_BAR", 9.5, head - 0.2, 10.5, head + 0.2)
 
+    # Place the replica of one pass device unit and its cascode side by side, oriented as the units
+    replica = Row(d, "nmos", 0.15, FINGER_LENGTH, FINGERS, clamp.right + 0.8, y_mid)
+    replica_cascode = Row(d, "nmos", 0.15, FINGER_LENGTH, FINGERS, replica.x + UNIT_WIDTH + UNIT_GAP, y_mid)
+    gate = replica.bar(range(FINGERS), "top")
+    cascode_bar = replica_cascode.bar(range(FINGERS), "bottom")
+    for strip in range(0, FINGERS + 1, 2):
+        replica.lead(strip, source_end, replica.top)
+    replica_track = over_active(y_mid, 1)
+    for strip in range(1, FINGERS, 2):
+        replica.tap(strip, *replica_track)
+    for strip in range(0, FINGERS + 1, 2):
+        replica_cascode.tap(strip, *replica_track)
+    d.rect("Metal2", replica.strip(1) - 0.3, replica_track[0],
+           replica_cascode.strip(FINGERS) + 0.3, replica_track[1])
+
+    # Join the clamp and cascode drains to the replica gate
+    clamp.lead(1, clamp.y, gate)
+    for strip in range(1, FINGERS, 2):
+        replica_cascode.lead(strip, y_mid, gate)
+    gate_end = replica_cascode.strip(FINGERS - 1)
+    d.rect("Metal1", clamp.strip(1) - LEAD / 2, gate - 0.13, gate_end + LEAD / 2, gate + 0.13)
+    m2_bar(d, replica.gate_centre(0) - 0.2, gate_end + 0.2, gate)
+
+    # Place the copy branch, with the drains of xmcd and xmcn under those of the copy mirror
+    y_top = replica.top + 1.3
+    diode = Row(d, "nmos", 0.15, 3.75, 2, replica_cascode.right + 0.8, y_mid)
+    copy_mirror = Row(d, "pmos", 0.5, 2.5, 2, diode.strip(1) - 0.15, y_top + 2.0)
+    copy = Row(d, "nmos", 0.15, 2.5, 1, copy_mirror.strip(2) - 0.68, y_mid)
+
+    # Join the cascode diode to the cascode gate, and its sources to VSSR
+    diode.bar([0, 1], "bottom")
+    diode.lead(1, cascode_bar, diode.top)
+    d.rect("Metal1", replica_cascode.gate_centre(FINGERS - 1), cascode_bar - 0.13,
+           diode.gate_centre(0), cascode_bar + 0.13)
+    vssr_track = over_active(y_mid, 0)
+    for strip in (0, 2):
+        diode.tap(strip, *vssr_track)
+    d.rect("Metal2", diode.strip(0) - 0.3, vssr_track[0], diode.strip(2) + 0.3, vssr_track[1])
+    d.label("Metal2", "VSSR", diode.strip(0) - 0.3, vssr_track[0], diode.strip(2) + 0.3, vssr_track[1])
+
+    # Contact the xmcn gate above its finger
+    copy.lead(0, source_end, copy.top)
+    x = copy.gate_centre(0)
+    head = copy.top + POLY_END + 0.2
+    gate_head(d, x, head, (*copy.gate(0), copy.top + POLY_END))
+    d.label("Metal2", "GATE_SENSE", x - 0.25, head - 0.25, x + 0.25, head + 0.25)
+
+    # Join the copy mirror's diode to its gates, and take both drains down on Metal3
+    copy_bar = copy_mirror.bar([0, 1], "bottom")
+    copy_mirror.lead(2, copy_bar, copy_mirror.top)
+    d.rect("Metal1", copy_mirror.gate_centre(1), copy_bar - 0.13,
+           copy_mirror.strip(2) + LEAD / 2, copy_bar + 0.13)
+    upper = copy_mirror.y + 0.6
+    for x, lower in ((diode.strip(1), diode.y + 2.5), (copy.strip(1), copy.y + 1.0)):
+        d.rect("Metal3", x - 0.22, lower - 0.22, x + 0.22, upper + 0.22)
+        for y in (lower, upper):
+            d.stack(1, 3, x - 0.22, y - 0.22, x + 0.22, y + 0.22)
+
     # Place the cascodes and their bias diode
-    cascode1 = Row(d, "nmos", 0.5, 5.0, 2, clamp.right + 0.7, y_mid)
+    cascode1 = Row(d, "nmos", 0.5, 5.0, 2, copy.right + 0.7, y_mid)
     cascode2 = Row(d, "nmos", 0.5, 5.0, 2, cascode1.right + 1.0, y_mid)
     bias = Row(d, "nmos", 2.0, 1.0, 1, cascode2.right + 1.0, y_mid)
     low = over_active(y_mid, 0)
@@ -488,7 +537,7 @@ def draw_error_amplifier(layout):
 
     # Place the input pair ABBA by finger pairs, with dummies, in its own well on the tail
     y_pair = y_mid + 0.6
-    pair = Row(d, "pmos", 0.5, 5.0, 18, 43.0, y_pair)
+    pair = Row(d, "pmos", 0.5, 5.0, 18, 51.0, y_pair)
     fold2_mid = over_active(y_pair, 0)
     fold1_mid = over_active(y_pair, 1)
     tail = over_active(y_pair, 2)
@@ -544,31 +593,30 @@ def draw_error_amplifier(layout):
     d.rect("NWell", x_tail - 0.5, tail_well[1], source.right + 0.5, tie_tail[1] + 0.5)
 
     # Place the load mirror, stage 2 and the switches in one VDD well under the capacitors
-    y_top = diode.top + 1.3
-    drive = Row(d, "pmos", 0.13, 5.0, 8, 14.5, y_top)
+    drive = Row(d, "pmos", 0.13, 5.0, 3, 14.5, y_top)
     triode = Row(d, "pmos", 0.13, 1.0, 1, drive.right + 0.8, y_top + 4.0)
     enable = Row(d, "pmos", 0.13, 1.0, 1, triode.right + 1.0, y_top + 4.0)
-    mirror = Row(d, "pmos", 0.5, 5.0, 10, enable.right + 1.4, y_top)
+    mirror = Row(d, "pmos", 0.5, 5.0, 10, cascode1.strip(1) + 0.7, y_top)
     switch = Row(d, "pmos", 0.13, 5.0, 2, mirror.right + 2.4, y_top)
     tie_top = (y_top + 5.6, y_top + 6.6)
     place_tie(d, "ntap1", drive.x, tie_top[0], switch.right, tie_top[1])
     d.rect("NWell", drive.x - 0.9, y_top - 0.9, switch.right + 0.9, tie_top[1] + 0.5)
 
     # Join every source to the tie row
-    for row, strips in ((drive, range(0, 9, 2)), (triode, [0]), (enable, [0]),
+    for row, strips in ((drive, [0, 2]), (triode, [0]), (enable, [0]), (copy_mirror, [1]),
                         (mirror, [0, 1, 3, 5, 7, 9, 10]), (switch, [0, 2])):
         for strip in strips:
             row.lead(strip, row.y, tie_top[0] + 0.2)
-    for strip in range(1, 8, 2):
+    for strip in (1, 3):
         drive.lead(strip, y_top, drive.top)
     for strip in (2, 4, 6, 8):
         mirror.lead(strip, y_top, mirror.top)
     switch.lead(1, y_top, switch.top)
 
     # Extend the stage 2 gate bar to the finger of xmrt
-    stage1_bar = drive.bar(range(8), "bottom")
+    stage1_bar = drive.bar(range(3), "bottom")
     left, right = triode.gate(0)
-    d.rect("GatPoly", drive.gate(7)[1], stage1_bar - 0.15, right, stage1_bar + 0.15)
+    d.rect("GatPoly", drive.gate(2)[1], stage1_bar - 0.15, right, stage1_bar + 0.15)
     d.rect("GatPoly", left, stage1_bar, right, triode.y - POLY_END)
 
     # Join the mirror gates, and the diode drains down to their bar
@@ -585,7 +633,7 @@ def draw_error_amplifier(layout):
     enable.tap(1, enable.y + 0.05, stage1_track[1])
     d.rect("Metal2", enable.strip(1) - 0.3, stage1_track[0], mirror.strip(8) + 0.3, stage1_track[1])
     trunk_stage1 = cascode1.strip(1)
-    m2_bar(d, drive.gate_centre(0) - 0.2, trunk_stage1 + 0.3, stage1_bar, drive.gate_centre(7) + 0.2)
+    m2_bar(d, drive.gate_centre(0) - 0.2, trunk_stage1 + 0.3, stage1_bar, drive.gate_centre(2) + 0.2)
     for y in (sum(high) / 2, stage1_bar, sum(stage1_track) / 2):
         d.jog(2, trunk_stage1, y)
 
@@ -595,16 +643,16 @@ def draw_error_amplifier(layout):
     gate_head(d, x, head, (*enable.gate(0), enable.y - POLY_END))
     d.label("Metal2", "EN_BUF", x - 0.25, head - 0.25, x + 0.25, head + 0.25)
 
-    # Join the xm5 drains down to the diode
+    # Join the xm5 drains down to the replica gate
     gate_track = over_active(y_top, 0)
-    for strip in range(1, 8, 2):
+    for strip in (1, 3):
         drive.tap(strip, *gate_track)
-    d.rect("Metal2", drive.strip(1) - 0.3, gate_track[0], drive.strip(7) + 0.3, gate_track[1])
-    trunk_gate = drive.strip(4)
+    d.rect("Metal2", drive.strip(1) - 0.3, gate_track[0], drive.strip(3) + 0.3, gate_track[1])
+    trunk_gate = drive.strip(2)
     d.rect("Metal3", trunk_gate - 0.22, gate - 0.22, trunk_gate + 0.22, sum(gate_track) / 2 + 0.22)
     d.jog(2, trunk_gate, gate)
     d.jog(2, trunk_gate, sum(gate_track) / 2)
-    d.label("Metal2", "GATE", diode.gate_centre(0), gate - 0.19, diode.gate_centre(3), gate + 0.19)
+    d.label("Metal2", "GATE", replica.gate_centre(0), gate - 0.19, replica.gate_centre(3), gate + 0.19)
 
     # Join the mirror node down to xmc2
     trunk_mirror = cascode2.strip(1)
@@ -639,7 +687,7 @@ def draw_error_amplifier(layout):
     # Place Rz under the capacitors: zero, then eco, then VDD
     y_res = y_cap + 1.0
     eco_x = switch.strip(1)
-    zero_end, eco_end = place_rppd(d, 20.3, eco_x - 1.2 - 20.3, y_res)
+    zero_end, eco_end = place_rppd(d, 17.5, eco_x - 1.2 - 17.5, y_res)
     eco_end2, vdd_end = place_rppd(d, 28.8, eco_x + 1.2, y_res)
     d.rect("Metal1", eco_end[0], y_res + 0.02, eco_end2[1], y_res + 0.98)
     d.stack(1, 3, eco_x - 0.3, y_res + 0.1, eco_x + 0.3, y_res + 0.9)
