@@ -24,11 +24,12 @@ iload vdd vssr {iload}
 set wr_singlescale
 set wr_vecnames
 
-* Print the replica's drain-source voltage at the operating point
+* Keep the operating point, with the replica's drain-source voltage
 op
+let output_v = v(vdd) - v(vssr)
 let replica_vds_mv = 1000 * (v(xdut.xamp.replica) - v(vss))
 let pass_vds_mv = 1000 * (v(vssr) - v(vss))
-print replica_vds_mv pass_vds_mv
+print output_v replica_vds_mv pass_vds_mv > psr_op.txt
 
 ac dec 20 1 100meg
 let out = v(vdd) - v(vssr)

@@ -593,7 +593,7 @@ def draw_error_amplifier(layout):
     d.rect("NWell", x_tail - 0.5, tail_well[1], source.right + 0.5, tie_tail[1] + 0.5)
 
     # Place the load mirror, stage 2 and the switches in one VDD well under the capacitors
-    drive = Row(d, "pmos", 0.13, 5.0, 3, 14.5, y_top)
+    drive = Row(d, "pmos", 0.13, 5.0, 4, 14.5, y_top)
     triode = Row(d, "pmos", 0.13, 1.0, 1, drive.right + 0.8, y_top + 4.0)
     enable = Row(d, "pmos", 0.13, 1.0, 1, triode.right + 1.0, y_top + 4.0)
     mirror = Row(d, "pmos", 0.5, 5.0, 10, cascode1.strip(1) + 0.7, y_top)
@@ -603,7 +603,7 @@ def draw_error_amplifier(layout):
     d.rect("NWell", drive.x - 0.9, y_top - 0.9, switch.right + 0.9, tie_top[1] + 0.5)
 
     # Join every source to the tie row
-    for row, strips in ((drive, [0, 2]), (triode, [0]), (enable, [0]), (copy_mirror, [1]),
+    for row, strips in ((drive, [0, 2, 4]), (triode, [0]), (enable, [0]), (copy_mirror, [1]),
                         (mirror, [0, 1, 3, 5, 7, 9, 10]), (switch, [0, 2])):
         for strip in strips:
             row.lead(strip, row.y, tie_top[0] + 0.2)
@@ -614,9 +614,9 @@ def draw_error_amplifier(layout):
     switch.lead(1, y_top, switch.top)
 
     # Extend the stage 2 gate bar to the finger of xmrt
-    stage1_bar = drive.bar(range(3), "bottom")
+    stage1_bar = drive.bar(range(4), "bottom")
     left, right = triode.gate(0)
-    d.rect("GatPoly", drive.gate(2)[1], stage1_bar - 0.15, right, stage1_bar + 0.15)
+    d.rect("GatPoly", drive.gate(3)[1], stage1_bar - 0.15, right, stage1_bar + 0.15)
     d.rect("GatPoly", left, stage1_bar, right, triode.y - POLY_END)
 
     # Join the mirror gates, and the diode drains down to their bar
@@ -633,7 +633,7 @@ def draw_error_amplifier(layout):
     enable.tap(1, enable.y + 0.05, stage1_track[1])
     d.rect("Metal2", enable.strip(1) - 0.3, stage1_track[0], mirror.strip(8) + 0.3, stage1_track[1])
     trunk_stage1 = cascode1.strip(1)
-    m2_bar(d, drive.gate_centre(0) - 0.2, trunk_stage1 + 0.3, stage1_bar, drive.gate_centre(2) + 0.2)
+    m2_bar(d, drive.gate_centre(0) - 0.2, trunk_stage1 + 0.3, stage1_bar, drive.gate_centre(3) + 0.2)
     for y in (sum(high) / 2, stage1_bar, sum(stage1_track) / 2):
         d.jog(2, trunk_stage1, y)
 
@@ -687,7 +687,7 @@ def draw_error_amplifier(layout):
     # Place Rz under the capacitors: zero, then eco, then VDD
     y_res = y_cap + 1.0
     eco_x = switch.strip(1)
-    zero_end, eco_end = place_rppd(d, 17.5, eco_x - 1.2 - 17.5, y_res)
+    zero_end, eco_end = place_rppd(d, 15.0, eco_x - 1.2 - 15.0, y_res)
     eco_end2, vdd_end = place_rppd(d, 28.8, eco_x + 1.2, y_res)
     d.rect("Metal1", eco_end[0], y_res + 0.02, eco_end2[1], y_res + 0.98)
     d.stack(1, 3, eco_x - 0.3, y_res + 0.1, eco_x + 0.3, y_res + 0.9)

@@ -145,7 +145,7 @@ def measure(folder, header, netlist):
             with open(os.path.join(run, "model_card.sp"), "w") as handle:
                 handle.write(card)
             simulate(prepare(os.path.join(DECKS, "psr_model.sp"), run, header, netlist, params))
-            model = psr.measure(run, "psr_model.dat")
+            model = psr.measure(run, "psr_model.dat", "psr_model_op.txt", ("output_v",))
             run = os.path.join(folder, load_name, f"transistors_{mode_name}")
             simulate(prepare(os.path.join(ROOT, "benches", "psr.sp"), run, header, netlist,
                              params, with_top=True))

@@ -29,10 +29,16 @@ def psr_response(freq):
     return 0.005 * (1 + 1j * freq / 1e4) / (1 + 1j * freq / 2e6)
 
 
+def write_psr_op(folder, output_v=0.9501):
+    (folder / "psr_op.txt").write_text(
+        f"output_v = {output_v:.10e}\nreplica_vds_mv = 1.5e+02\npass_vds_mv = 2.0e+02\n")
+
+
 def test_psr_interpolates_in_log_frequency(tmp_path):
     # Use a sweep whose points miss every target frequency
     freq = sweep(0.5, 5e7, 17)
     write_table(tmp_path / "psr.dat", "frequency", freq, {"out": psr_response(freq)})
+    write_psr_op(tmp_path)
     figures = psr.measure(str(tmp_path))
     print(figures)
     for name, target in psr.POINTS.items():
@@ -44,6 +50,7 @@ def test_psr_on_a_sparse_sweep_is_exact_for_a_slope(tmp_path):
     # Use one point a decade on a -20 dB per decade response
     freq = 0.5 * 10.0 ** np.arange(9)
     write_table(tmp_path / "psr.dat", "frequency", freq, {"out": 10 / (1j * freq)})
+    write_psr_op(tmp_path)
     figures = psr.measure(str(tmp_path))
     for name, target in psr.POINTS.items():
         assert figures[name] == pytest.approx(20 * math.log10(10 / target), abs=1e-3), name
@@ -53,7 +60,33 @@ def test_psr_on_a_sparse_sweep_is_exact_for_a_slope(tmp_path):
 def test_psr_outside_the_sweep_fails(tmp_path, start, stop, missing):
     freq = sweep(start, stop, 17)
     write_table(tmp_path / "psr.dat", "frequency", freq, {"out": psr_response(freq)})
+    write_psr_op(tmp_path)
     with pytest.raises(MeasureError, match=f"{missing} lies outside the sweep"):
+        psr.measure(str(tmp_path))
+
+
+def test_psr_passes_the_replica_figures_through(tmp_path):
+    freq = sweep(0.5, 5e7, 17)
+    write_table(tmp_path / "psr.dat", "frequency", freq, {"out": psr_response(freq)})
+    write_psr_op(tmp_path)
+    figures = psr.measure(str(tmp_path))
+    assert figures["replica_vds_mv"] == 150.0 and figures["pass_vds_mv"] == 200.0
+    assert "output_v" not in figures
+
+
+@pytest.mark.parametrize("output_v", [1.1444, 0.9201])
+def test_psr_off_its_operating_point_fails(tmp_path, output_v):
+    freq = sweep(0.5, 5e7, 17)
+    write_table(tmp_path / "psr.dat", "frequency", freq, {"out": psr_response(freq)})
+    write_psr_op(tmp_path, output_v)
+    with pytest.raises(MeasureError, match="not at its operating point"):
+        psr.measure(str(tmp_path))
+
+
+def test_psr_without_its_operating_point_fails(tmp_path):
+    freq = sweep(0.5, 5e7, 17)
+    write_table(tmp_path / "psr.dat", "frequency", freq, {"out": psr_response(freq)})
+    with pytest.raises(MeasureError, match="psr_op.txt"):
         psr.measure(str(tmp_path))
 
 

@@ -164,6 +164,7 @@ def test_every_bench_fails_on_an_empty_folder(bench, tmp_path):
 
 def test_bench_prints_one_figure_a_line(tmp_path):
     shutil.copy(os.path.join(CASES, "psr_sample.dat"), tmp_path / "psr.dat")
+    shutil.copy(os.path.join(CASES, "psr_sample_op.txt"), tmp_path / "psr_op.txt")
     result = run_bench("psr", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = {}
@@ -173,12 +174,14 @@ def test_bench_prints_one_figure_a_line(tmp_path):
         figures[name] = float(value)
     print(figures)
     assert figures == pytest.approx({"psr_dc_db": -60.0, "psr_100k_db": 20 * math.log10(0.05),
-                                     "psr_1meg_db": -20.0, "psr_10meg_db": 20 * math.log10(0.5)},
+                                     "psr_1meg_db": -20.0, "psr_10meg_db": 20 * math.log10(0.5),
+                                     "replica_vds_mv": 151.93, "pass_vds_mv": 201.55},
                                     abs=1e-3)
 
 
 def test_garbled_input_fails_the_bench(tmp_path):
     shutil.copy(os.path.join(CASES, "psr_garbled.dat"), tmp_path / "psr.dat")
+    shutil.copy(os.path.join(CASES, "psr_sample_op.txt"), tmp_path / "psr_op.txt")
     result = run_bench("psr", tmp_path)
     assert result.returncode != 0 and result.stdout == ""
     assert "is not a number" in result.stderr
