@@ -35,7 +35,12 @@ xload_en_buf vdd en_buf vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p
 xload_en_bar vss en_bar vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xload_mode_bar vdd mode_bar vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 
-.tran 10n {61u+ramp}
+* Tighten ngspice's truncation-error tolerance from 7 to 1, so that the steps
+* follow each response closely and grow to the tran step of 50 ns only where
+* the circuit has settled
+.options trtol=1
+
+.tran 50n {61u+ramp}
 
 .control
 set wr_singlescale

@@ -21,10 +21,15 @@ vload vdd load 0
 iload load vssr pwl(0 0.5m 5u 0.5m 5.01u 10m 15u 10m 15.01u 0.5m 25u 0.5m)
 .nodeset v(vssr)={vdd-0.95}
 
+* Tighten ngspice's truncation-error tolerance from 7 to 1, so that the steps
+* follow each response closely and grow to the tran step of 50 ns only where
+* the circuit has settled
+.options trtol=1
+
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 25u
+tran 50n 25u
 let vout = v(vdd) - v(vssr)
 let iload = i(vload)
 wrdata load_step.dat vout iload

@@ -24,7 +24,7 @@ iload vdd vssr {iload}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 10u
+tran 200n 10u
 let vout = v(vdd) - v(vssr)
 wrdata mismatch.dat vout
 .endc

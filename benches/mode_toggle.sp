@@ -20,10 +20,15 @@ xdut vdd vss vssr vssr vref mode en ground_regulator
 iload vdd vssr {iload}
 .nodeset v(vssr)={vdd-0.95}
 
+* Tighten ngspice's truncation-error tolerance from 7 to 1, so that the steps
+* follow each response closely and grow to the tran step of 50 ns only where
+* the circuit has settled
+.options trtol=1
+
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 25u
+tran 50n 25u
 let vout = v(vdd) - v(vssr)
 let mode = v(mode)
 wrdata mode_toggle.dat vout mode

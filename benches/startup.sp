@@ -20,10 +20,15 @@ ren en_source en 1k
 xdut vdd_pin vss vssr vssr vref mode en ground_regulator
 rload vdd vssr {0.95/iload}
 
+* Tighten ngspice's truncation-error tolerance from 7 to 1, so that the steps
+* follow each response closely and grow to the tran step of 50 ns only where
+* the circuit has settled
+.options trtol=1
+
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n 80u
+tran 50n 80u
 let vout = v(vdd) - v(vssr)
 let vdd = v(vdd)
 let en = v(en)

@@ -48,14 +48,17 @@ def measure(folder):
         ramp_times.append(ramp)
         enable_times.append(enable)
 
-    # Average the supply current on and off
-    off_start = en_rise - 0.2 * (en_rise - en_fall)
+    # Average the supply current on, and off up to a guard before EN rises
+    # The gate charge drawn on EN's rising edge would swamp an off current of
+    # a few nanoamperes, and its share would follow the time step there.
+    off_stop = en_rise - GUARD
+    off_start = off_stop - 0.2 * (en_rise - en_fall)
     figures.update({
         "startup_ramp_us": max(ramp_times),
         "startup_enable_us": max(enable_times),
         "startup_us": max(ramp_times + enable_times),
         "idd_ua": mean(t, vectors["idd"], t[-1] - FINAL_WINDOW, t[-1]) * 1e6,
-        "idd_off_na": mean(t, vectors["idd"], off_start, en_rise) * 1e9,
+        "idd_off_na": mean(t, vectors["idd"], off_start, off_stop) * 1e9,
     })
     return figures
 

@@ -23,13 +23,17 @@ def current(t, final, delay_ramp, delay_enable, tau=0.2e-6):
     return on
 
 
-def write_bias(folder, delays, finals=FINAL):
+def write_bias(folder, delays, finals=FINAL, idd_off=30e-6, edge_charge=0.0):
     t = np.arange(0, STOP + 1e-9, 5e-9)
     vdd = np.interp(t, [0, RAMP[0], RAMP[1], STOP], [0, 0, 1.2, 1.2])
     en = np.interp(t, [0, RAMP[0], RAMP[1], EN_FALL, EN_FALL + 1e-9, EN_RISE, EN_RISE + 1e-9, STOP],
                    [0, 0, 1.2, 1.2, 0, 0, 1.2, 1.2])
     vectors = {pin: current(t, finals[pin], *delays[pin]) for pin in bias.PINS}
-    vectors.update({"vdd": vdd, "en": en, "idd": np.full_like(t, 30e-6)})
+
+    # Draw the supply current, with a charge pulse of 10 ns as EN rises
+    idd = np.where((t > EN_FALL) & (t < EN_RISE), idd_off, 30e-6)
+    idd[(t >= EN_RISE) & (t < EN_RISE + 10e-9)] += edge_charge / 10e-9
+    vectors.update({"vdd": vdd, "en": en, "idd": idd})
     write_table(folder / "bias.dat", "time", t, vectors)
 
 
@@ -63,6 +67,16 @@ def test_bias_currents_and_supply(tmp_path):
     figures = bias.measure(str(tmp_path))
     for pin, value in FINAL.items():
         assert figures[f"{pin}_ua"] == pytest.approx(value * 1e6, rel=1e-3)
+    assert figures["idd_ua"] == pytest.approx(30, rel=1e-6)
+
+
+def test_bias_off_current_stops_before_en_rises(tmp_path):
+    # Keep the gate charge of the EN edge out of the off current
+    write_bias(tmp_path, {pin: (0.5e-6, 0.5e-6) for pin in bias.PINS}, idd_off=2.5e-9,
+               edge_charge=10e-12)
+    figures = bias.measure(str(tmp_path))
+    print(figures)
+    assert figures["idd_off_na"] == pytest.approx(2.5, rel=1e-3)
     assert figures["idd_ua"] == pytest.approx(30, rel=1e-6)
 
 

@@ -23,11 +23,30 @@ def bump(t, start, height, tau=200e-9):
     return height * x * np.exp(1 - x)
 
 
+def uneven_grid(stop, edges, largest=20e-9, first=0.1e-9):
+    """Time points as ngspice takes them: each edge restarts the step at first,
+    which then doubles up to largest."""
+    times = [0.0]
+    step = largest
+    pending = sorted(edges)
+    while times[-1] < stop:
+        now = times[-1]
+        if pending and now + step >= pending[0]:
+            times.append(pending.pop(0))
+            step = first
+        else:
+            times.append(min(now + step, stop))
+            step = min(2 * step, largest)
+    return np.array(times)
+
+
 # Load step
 
 def write_load_step(folder, rise_mv, fall_mv, rise_at=5e-6, fall_at=15e-6, vout_level=0.951,
-                    falling_first=False, edge=EDGE):
+                    falling_first=False, edge=EDGE, uneven=False):
     t = np.arange(0, 25e-6 + 0.5e-9, 1e-9)
+    if uneven:
+        t = uneven_grid(25e-6, [rise_at, rise_at + edge, fall_at, fall_at + edge])
     light, heavy = 0.5e-3, 10e-3
     if falling_first:
         light, heavy = heavy, light
@@ -48,6 +67,14 @@ def test_load_step_deviation_per_edge(tmp_path, rise_mv, fall_mv):
     assert figures["rise_deviation_mv"] == pytest.approx(rise_mv, abs=0.05)
     assert figures["fall_deviation_mv"] == pytest.approx(fall_mv, abs=0.05)
     assert figures["vssr_deviation_mv"] == pytest.approx(max(rise_mv, fall_mv), abs=0.05)
+
+
+def test_load_step_on_an_uneven_grid(tmp_path):
+    write_load_step(tmp_path, 40, 25, uneven=True)
+    figures = load_step.measure(str(tmp_path))
+    print(figures)
+    assert figures["rise_deviation_mv"] == pytest.approx(40, abs=0.1)
+    assert figures["fall_deviation_mv"] == pytest.approx(25, abs=0.1)
 
 
 def test_load_step_reference_ends_where_a_slow_edge_starts(tmp_path):
@@ -83,8 +110,10 @@ def test_load_step_needs_exactly_two_edges(tmp_path):
 # Mode toggle
 
 def write_mode_toggle(folder, tau_eco, tau_fast, eco_level=0.95, rising_first=False,
-                      eco_step=0.03):
+                      eco_step=0.03, uneven=False):
     t = np.arange(0, 42e-6 + 0.5e-9, 2e-9)
+    if uneven:
+        t = uneven_grid(42e-6, [2e-6, 2e-6 + EDGE, 22e-6, 22e-6 + EDGE])
     high, low = (0.0, 1.2) if rising_first else (1.2, 0.0)
     mode = pwl(t, [(0, high), (2e-6, high), (2e-6 + EDGE, low),
                    (22e-6, low), (22e-6 + EDGE, high), (t[-1], high)])
@@ -112,6 +141,18 @@ def test_mode_toggle_settling(tmp_path, tau_eco, tau_fast):
     assert figures["peak_fast_to_eco_mv"] == pytest.approx(30, abs=0.05)
     assert figures["peak_eco_to_fast_mv"] == pytest.approx(50, abs=0.05)
     assert figures["peak_mv"] == pytest.approx(50, abs=0.05)
+
+
+def test_mode_toggle_on_an_uneven_grid(tmp_path):
+    write_mode_toggle(tmp_path, 0.3e-6, 1e-6, uneven=True)
+    figures = mode_toggle.measure(str(tmp_path))
+    print(figures)
+    assert figures["settle_fast_to_eco_us"] == pytest.approx((DELAY + 0.3e-6 * math.log(3)) * 1e6,
+                                                             rel=2e-3)
+    assert figures["settle_eco_to_fast_us"] == pytest.approx((DELAY + 1e-6 * math.log(5)) * 1e6,
+                                                             rel=2e-3)
+    assert figures["peak_fast_to_eco_mv"] == pytest.approx(30, abs=0.1)
+    assert figures["peak_eco_to_fast_mv"] == pytest.approx(50, abs=0.1)
 
 
 def test_mode_toggle_peak_in_either_segment(tmp_path):
