@@ -188,9 +188,364 @@ With both blocks extracted, the first whole CI run took 2074 s against an aim
 of 30 minutes. The regulation, iq and mismatch decks asked for a 2 ns time
 step over 10 us of settled operation, and ngspice takes that as its largest
 step, so each run took several thousand steps of a flat netlist with 300
-pass-device fingers. These decks now step 20 ns and the start-up deck 10 ns.
-The figures at tt agree with the finer runs within 1 mV and 1 %, and the
-next CI run took 653 s.
+pass-device fingers. These decks were moved to 20 ns and the start-up deck
+to 10 ns. The figures at tt agreed with the finer runs within 1 mV and 1 %,
+and the next CI run took 653 s. The next entry gives the steps in use now.
+
+Time steps of the transient benches
+-----------------------------------
+
+A later CI run spent 1216 s in the regulator's sign-off. The load step and
+mode toggle decks printed every 1 ns over 25 us, and ngspice takes the print
+step as its largest step when tran has no tmax, so each run took 25,000 steps
+and 124 to 165 s. The start-up deck took 48 to 63 s at 10 ns over 80 us.
+
+The load step, mode toggle, start-up and bias decks now print at 50 ns and set
+trtol=1, and the regulation, iq and mismatch decks, which only hold the
+settled state, print at 200 ns. Near an edge the step is then set by the
+truncation error, and it grows to the print step only where the circuit has
+settled. Each PWL corner is a breakpoint, which restarts the step at a small
+value. At ngspice's default trtol of 7 and a largest step of 20 ns, the load
+step's deviations moved by up to 1.05 mV at ff_hot against the 1 ns run,
+because the steps grew to 2 to 5 ns over the peak. Every measurement reads the
+time column of its table and interpolates between points, so none of them
+depends on an even grid.
+
+The bias bench averaged the off current up to the midpoint of EN's rising
+edge, which took in the first half nanosecond of the edge's gate charge. The
+figure then followed the step at the edge: idd_off_na read -0.12 nA at ss_cold
+for a settled off current of 0.25 nA. The window now ends 0.5 us before EN
+rises, and the table below applies that window to the old runs too.
+
+One figure moved by more than 1 mV. The start-up overshoot at ff_hot, 0.5 mA
+and fast mode fell from 40.45 to 39.15 mV, and it was the old value that was
+off. A copy of that run cut at 3 us reads 40.45 mV with the old deck's
+settings, 40.49 and 39.16 mV at trtol 7 and 1 with a 50 ns print step,
+38.97 mV at trtol 7 with a 2 ns print step, and 38.55 and 38.45 mV at trtol 1
+with 1 ns and 0.25 ns. The short steps matter from 100 to 300 ns after the
+ramp ends, where the loop settles toward the peak, and short steps on the
+ramp itself change nothing. The largest overshoot, 41.7 mV in eco mode at
+ff_hot, moved by 0.07 mV. The peaks of the mode toggle moved by up to
+0.07 mV, which is 1.2 to 1.4 % at ss_cold.
+
+The runs were ``signoff sim -j 2 signoff/regulator.toml BENCH --corner CORNER``
+on the schematic of the bias reference and the output capacitor with the
+extracted amplifier and pass device, one bench at a time on the shared
+8-core machine. The old decks ran on commit 26e9680 and the new ones on
+commit adc5024. A run's time is taken from the start of its ngspice process
+to the last write of its log. The psr, loop and model benches are unchanged
+and were timed at tt (the model also at ss_cold).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in the sign-off
+     - Print step, old and new
+     - Slowest run, old
+     - Slowest run, new
+     - Mean run, old and new
+   * - load_step
+     - 5
+     - 1 ns, 50 ns
+     - 162 s (ff_hot)
+     - 8.0 s (ff_hot)
+     - 142 s, 7.1 s
+   * - mode_toggle
+     - 5
+     - 1 ns, 50 ns
+     - 165 s (ss_cold)
+     - 9.1 s (ss_cold)
+     - 156 s, 8.8 s
+   * - startup
+     - 20
+     - 10 ns, 50 ns
+     - 62.8 s (ss_cold)
+     - 28.4 s (ss_cold)
+     - 54.2 s, 21.8 s
+   * - bias
+     - 20
+     - 10 ns, 50 ns
+     - 14.3 s (ss_cold)
+     - 5.2 s (tt)
+     - 8.4 s, 3.5 s
+   * - regulation
+     - 20
+     - 20 ns, 200 ns
+     - 42.5 s (tt)
+     - 21.9 s (tt)
+     - 8.5 s, 5.6 s
+   * - iq
+     - 12
+     - 20 ns, 200 ns
+     - 42.4 s (tt)
+     - 24.9 s (tt)
+     - 9.4 s, 6.5 s
+   * - mismatch
+     - 300
+     - 20 ns, 200 ns
+     - 55.0 s (ss_cold)
+     - 31.6 s (ss_cold)
+     - 7.4 s, 4.2 s
+   * - psr
+     - 42
+     - AC
+     - 3.7 s (tt)
+     - unchanged
+     - 3.0 s
+   * - loop
+     - 28
+     - AC
+     - 6.3 s (tt)
+     - unchanged
+     - 4.9 s
+   * - model
+     - 10
+     - AC
+     - 63.0 s (ss_cold)
+     - unchanged
+     - 58.8 s
+
+The run counts follow from each row's ``at`` combinations and corners, with
+each combination simulated once. The psr count holds the 10 reruns of the
+output capacitor and compensation faults, and the model count the 5 of the
+refitted model. The slowest regulation, iq and mismatch runs are set by their
+operating point, not by their steps. In those cases (tt, eco mode, 0.5 mA, and
+a few mismatch samples) Sparse 1.3 reorders the matrix to about 90,000
+fill-ins instead of 183, and gmin stepping then takes 16 to 25 s.
+
+The sum of each bench's runs times its mean run gives 2900 s of simulation,
+or about 6 minutes on 8 cores, to which the extraction (about 3 s here) and
+the two fault builds (about 5 s of drawing each) add well under a minute. This is an estimate, not a measured run. The
+same sum for the old decks gives 6100 s, about 13 minutes, while that CI run
+took 20 minutes and an earlier one 11. If the CI machine runs 1.5 times
+slower than these single runs, as the last CI run suggests, the
+sign-off will take about 10 minutes. The slowest run measured is now the
+model bench's 63 s at ss_cold, and the slowest transient run takes 32 s.
+
+Each cell gives the largest value over the bench's runs at that corner, the
+range for vout_v, and the 3-sigma bound of the mismatch row. The last column
+gives the largest change of any single run at the three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, old
+     - tt, new
+     - ss_cold, old
+     - ss_cold, new
+     - ff_hot, old
+     - ff_hot, new
+     - Largest change
+   * - load_step.vssr_deviation_mv
+     - 54.58
+     - 54.33
+     - 42.13
+     - 41.99
+     - 73.74
+     - 73.52
+     - -0.25 mV (tt)
+   * - load_step.rise_deviation_mv
+     - 54.58
+     - 54.33
+     - 42.13
+     - 41.99
+     - 73.74
+     - 73.52
+     - -0.25 mV (tt)
+   * - load_step.fall_deviation_mv
+     - 48.34
+     - 48.49
+     - 38.69
+     - 38.74
+     - 62.83
+     - 62.98
+     - +0.16 mV (tt)
+   * - mode_toggle.settle_fast_to_eco_us
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - none
+   * - mode_toggle.settle_eco_to_fast_us
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0.0389
+     - 0.0389
+     - 0.00001 us (ff_hot)
+   * - mode_toggle.settle_us
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0.0389
+     - 0.0389
+     - 0.00001 us (ff_hot)
+   * - mode_toggle.peak_fast_to_eco_mv
+     - 3.194
+     - 3.170
+     - 2.854
+     - 2.816
+     - 4.456
+     - 4.429
+     - -0.04 mV (ss_cold)
+   * - mode_toggle.peak_eco_to_fast_mv
+     - 8.359
+     - 8.310
+     - 6.275
+     - 6.201
+     - 11.48
+     - 11.48
+     - -0.07 mV (ss_cold)
+   * - mode_toggle.peak_mv
+     - 8.359
+     - 8.310
+     - 6.275
+     - 6.201
+     - 11.48
+     - 11.48
+     - -0.07 mV (ss_cold)
+   * - startup.settle_ramp_us
+     - 2.702
+     - 2.717
+     - 5.829
+     - 5.828
+     - 1.102
+     - 1.102
+     - +0.014 us (tt)
+   * - startup.settle_enable_us
+     - 2.608
+     - 2.618
+     - 5.556
+     - 5.556
+     - 1.214
+     - 1.215
+     - +0.010 us (tt)
+   * - startup.settle_us
+     - 2.702
+     - 2.717
+     - 5.829
+     - 5.828
+     - 1.214
+     - 1.215
+     - +0.014 us (tt)
+   * - startup.overshoot_mv
+     - 29.40
+     - 29.25
+     - 18.19
+     - 18.03
+     - 41.77
+     - 41.70
+     - -1.31 mV (ff_hot, 0.5 mA, fast)
+   * - startup.vout_off_v
+     - 0.000184
+     - 0.000184
+     - 0.000003
+     - 0.000003
+     - 0.01942
+     - 0.01942
+     - 0.0000002 V (ff_hot)
+   * - startup.iq_off_ua
+     - 0.08128
+     - 0.08127
+     - 0.05504
+     - 0.05504
+     - 0.7443
+     - 0.7443
+     - -0.01 % (ss_cold)
+   * - regulation.vout_v
+     - 0.9491 to 0.9513
+     - 0.9491 to 0.9513
+     - 0.9487 to 0.9505
+     - 0.9487 to 0.9505
+     - 0.9489 to 0.9537
+     - 0.9489 to 0.9537
+     - none
+   * - iq.iq_ua
+     - 820.4
+     - 820.4
+     - 895.4
+     - 895.4
+     - 702.0
+     - 702.0
+     - none
+   * - mismatch.vout_error_mv
+     - -4.619
+     - -4.619
+     - -4.929
+     - -4.929
+     - -5.107
+     - -5.107
+     - 0.00001 mV (tt)
+   * - bias.ibn_ua
+     - 10.01
+     - 10.01
+     - 11.19
+     - 11.19
+     - 9.189
+     - 9.189
+     - under 0.001 % (ss_cold)
+   * - bias.ibc_ua
+     - 10.13
+     - 10.13
+     - 11.32
+     - 11.32
+     - 9.274
+     - 9.274
+     - under 0.001 % (tt)
+   * - bias.ibp_ua
+     - 10.17
+     - 10.17
+     - 11.38
+     - 11.38
+     - 9.385
+     - 9.385
+     - none
+   * - bias.startup_ramp_us
+     - 2.178
+     - 2.174
+     - 4.863
+     - 4.859
+     - 1.714
+     - 1.717
+     - -0.004 us (ss_cold)
+   * - bias.startup_enable_us
+     - 2.412
+     - 2.411
+     - 4.964
+     - 4.963
+     - 1.311
+     - 1.311
+     - +0.002 us (ff_hot)
+   * - bias.startup_us
+     - 2.412
+     - 2.411
+     - 4.964
+     - 4.963
+     - 1.714
+     - 1.717
+     - +0.003 us (ff_hot)
+   * - bias.idd_ua
+     - 29.21
+     - 29.21
+     - 32.60
+     - 32.60
+     - 26.86
+     - 26.86
+     - none
+   * - bias.idd_off_na
+     - 2.491
+     - 2.491
+     - 0.2459
+     - 0.2457
+     - 183.0
+     - 183.0
+     - -0.05 % (ss_cold)
 
 Space between two wide lines
 ----------------------------
