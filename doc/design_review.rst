@@ -2,13 +2,14 @@ Design review
 =============
 
 The plan of the regulator was reviewed before the first circuit was drawn,
-a second review of the plan followed, and the first circuit was reviewed
-before layout (rows R3). This table keeps every finding in
-the project's own terms: the case that fails, how serious it is, what was
-done, and which run shows it. "Passes now" refers to the whole sign-off run
-of the CI recorded in the README (error amplifier and pass device extracted
-from their layouts, bias reference and output capacitor as schematics),
-unless the row says otherwise.
+a second review of the plan followed, the first circuit was reviewed before
+layout (rows R3), and the plan of the second release was reviewed before its
+work began (rows R4). This table keeps every finding in the project's own
+terms: the case that fails, how serious it is, what was done, and which run
+shows it. "Passes now" refers to the whole sign-off run of the CI recorded in
+the README (error amplifier, pass device and output capacitor extracted from
+their layouts, bias reference as a schematic), unless the row says otherwise.
+The findings R4-3 and R4-4 concern the output trim, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -169,8 +170,12 @@ unless the row says otherwise.
    * - R3-4
      - The output capacitor returned to VSS had a row but no planted fault.
      - serious
-     - The patch tests/faults/output_capacitor_to_vss.patch.
-     - fault output_capacitor_to_vss, which must fail psr_10mhz_fast.
+     - The patch tests/faults/output_capacitor_to_vss.patch. Once the ro
+       path was cancelled, the fault read -18.3 dB at 10 MHz at worst and no
+       longer failed psr_10mhz_fast, so it now gates on the project row
+       psr_10mhz_fast_cancelled (at most -22 dB).
+     - fault output_capacitor_to_vss, which must fail
+       psr_10mhz_fast_cancelled.
      - yes
    * - R3-5
      - The crossings were not run.
@@ -207,6 +212,45 @@ unless the row says otherwise.
        transistors read -23.3 dB at ss_hot and the refitted model -23.2 dB,
        against -31.3 dB without it. The figures of the CI run's faults are
        in the README.
-     - faults compensation_cc_transistors (fails psr_1mhz_fast) and
-       compensation_cc_model (fails model_psr_1mhz); tests/test_model_fit.py.
+     - faults compensation_cc_transistors (fails psr_1mhz_fast_cancelled)
+       and compensation_cc_model (fails model_psr_1mhz_cancelled);
+       tests/test_model_fit.py. With the ro path cancelled, four times Cc
+       reads -30.4 dB at ff_hot and no longer fails psr_1mhz_fast, so both
+       entries gate on the cancelled rows (at most -33 dB).
+     - yes
+   * - R4-1
+     - The output capacitor of the first release cannot be drawn. 96 units of
+       69 um hold 457,056 um2 of MIM, and the kit's DRC with the recommended
+       rules allows 174,800 um2 in one GDS (MIM.gR).
+     - blocking
+     - The output capacitor is 30 units (142,830 um2, 214 pF at tt), drawn by
+       layout/output_capacitor.py, and the IP holds 153,433 um2 of MIM in all.
+       The loop was re-closed for it (stage 2 PMOS 20 um, Rz 4.0 kohm in fast
+       mode), and the replica in stage 2 cancels the pass device's ro path,
+       which carries the rejection that the smaller loop gain gives up.
+     - signoff/output_capacitor.toml (the kit's DRC with MIM.gR, LVS, row
+       capacitor_error); every regulator row at the five corners with the
+       capacitor extracted.
+     - yes
+   * - R4-2
+     - A fixed gate on the replica's cascode cannot hold the replica's drain
+       at both ss_cold and ff_hot.
+     - serious
+     - The cascode's gate comes from a diode (xmcd) returned to VSSR and fed
+       with 1/24 of the replica's current, mirrored from a copy of the pass
+       gate, at a third of the cascode's current density. The replica's drain
+       sits 50 to 55 mV below VSSR at the slow corners at 10 mA.
+     - row replica_vds (ss_cold and ff_hot, 0.5 and 10 mA, reported); rows
+       psr_1mhz_fast_light (0.5 and 3 mA) and psr_1mhz_fast_cancelled.
+     - yes
+   * - R4-5
+     - The CI budget does not hold with the new items: single runs of
+       mode_toggle and load_step took up to 335 s at a 1 ns step.
+     - moderate
+     - The transient decks print at 50 ns with trtol 1 (settled decks at
+       200 ns), so the solver steps finely only at edges. Every figure held
+       within 1 mV, 0.1 us or 1 % at tt, ss_cold and ff_hot, except one
+       start-up overshoot that moved 1.3 mV toward the converged value
+       (doc/design_notes.rst, "Time steps of the transient benches").
+     - the README's CI times.
      - yes
