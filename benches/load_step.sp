@@ -19,7 +19,9 @@ ren en_source en 1k
 xdut vdd vss vssr vssr vref mode en ground_regulator
 vload vdd load 0
 iload load vssr pwl(0 0.5m 5u 0.5m 5.01u 10m 15u 10m 15.01u 0.5m 25u 0.5m)
-.nodeset v(vssr)={vdd-0.95}
+.nodeset v(vssr)={vdd-0.95} v(xdut.gate)=0.45
++ v(xdut.xamp.stage1)={vdd-0.51} v(xdut.xamp.cascode)={vdd-0.52}
++ v(xdut.xamp.replica)={vdd-0.97}
 
 * Tighten ngspice's truncation-error tolerance from 7 to 1, so that the steps
 * follow each response closely and grow to the tran step of 50 ns only where

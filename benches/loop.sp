@@ -26,7 +26,9 @@ xcout vssr vdd output_capacitor
 iload vdd vssr {iload}
 vprobe gate pass_gate dc 0 ac 1
 iinj 0 gate dc 0 ac 0
-.nodeset v(vssr)={vdd-0.95}
+.nodeset v(vssr)={vdd-0.95} v(gate)={0.44+13*iload}
++ v(xamp.stage1)={vdd-0.5-23*iload} v(xamp.cascode)={vdd-0.52+9*iload}
++ v(xamp.replica)={vdd-0.97-3*iload}
 
 * second output capacitor for its own value
 xcref cref 0 output_capacitor

@@ -35,7 +35,7 @@ xmsw eco MODE_BAR VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.
 * xmrt has no DC drop across it and sees the stage 2 gate drive, so it conducts
 * about gm5 / 40 and pulls Rz down to about 3 kohm at 10 mA, while Rz stays whole
 * at 0.5 mA. The light-load zero then sits low, and the heavy-load stage 1 pole high.
-xmrt zero stage1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ triode, tracks the stage 2 current
+xmrt zero stage1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u $ triode, tracks the stage 2 current
 
 * stage 2
 xm5 GATE stage1 VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ 400 uA at 10 mA load; half the first release's width, so A_mid fits the 214 pF capacitor

@@ -594,7 +594,7 @@ def draw_error_amplifier(layout):
 
     # Place the load mirror, stage 2 and the switches in one VDD well under the capacitors
     drive = Row(d, "pmos", 0.13, 5.0, 4, 14.5, y_top)
-    triode = Row(d, "pmos", 0.13, 1.0, 1, drive.right + 0.8, y_top + 4.0)
+    triode = Row(d, "pmos", 0.13, 1.0, 2, drive.right + 0.8, y_top + 4.0)
     enable = Row(d, "pmos", 0.13, 1.0, 1, triode.right + 1.0, y_top + 4.0)
     mirror = Row(d, "pmos", 0.5, 5.0, 10, cascode1.strip(1) + 0.7, y_top)
     switch = Row(d, "pmos", 0.13, 5.0, 2, mirror.right + 2.4, y_top)
@@ -603,7 +603,7 @@ def draw_error_amplifier(layout):
     d.rect("NWell", drive.x - 0.9, y_top - 0.9, switch.right + 0.9, tie_top[1] + 0.5)
 
     # Join every source to the tie row
-    for row, strips in ((drive, [0, 2, 4]), (triode, [0]), (enable, [0]), (copy_mirror, [1]),
+    for row, strips in ((drive, [0, 2, 4]), (triode, [0, 2]), (enable, [0]), (copy_mirror, [1]),
                         (mirror, [0, 1, 3, 5, 7, 9, 10]), (switch, [0, 2])):
         for strip in strips:
             row.lead(strip, row.y, tie_top[0] + 0.2)
@@ -615,7 +615,7 @@ def draw_error_amplifier(layout):
 
     # Extend the stage 2 gate bar to the finger of xmrt
     stage1_bar = drive.bar(range(4), "bottom")
-    left, right = triode.gate(0)
+    left, right = triode.gate(0)[0], triode.gate(1)[1]
     d.rect("GatPoly", drive.gate(3)[1], stage1_bar - 0.15, right, stage1_bar + 0.15)
     d.rect("GatPoly", left, stage1_bar, right, triode.y - POLY_END)
 

@@ -29,7 +29,13 @@ iload vdd vssr {iload}
 * ripple and the amplifier keeps the operating point of the closed loop.
 rfilter vssr fb 1meg
 cfilter fb vdd 160n
-.nodeset v(vssr)={vdd-0.95} v(fb)={vdd-0.95}
+* Start the solver near regulation, stage 2 included
+* The extracted amplifier's operating point does not converge from VSSR alone
+* at ss_cold in eco mode, and the transient fallback then leaves FB stranded on
+* its 1 Hz filter, latched with VSSR at VSS.
+.nodeset v(vssr)={vdd-0.95} v(fb)={vdd-0.95} v(gate)={0.44+13*iload}
++ v(xdut.stage1)={vdd-0.5-23*iload} v(xdut.cascode)={vdd-0.52+9*iload}
++ v(xdut.replica)={vdd-0.97-3*iload}
 
 .control
 set wr_singlescale

@@ -38,7 +38,13 @@ vvssr vssr_drive vdd 0 ac 0
 rfilter vssr fb 1meg
 cfilter fb fb_drive 1
 vfb fb_drive vdd 0 ac 0
-.nodeset v(vssr)={vdd-0.95} v(fb)={vdd-0.95}
+
+* Start the solver near regulation, stage 2 included
+* The 1 F capacitors strand FB and VSSR if ngspice falls back to a transient
+* operating point, so the direct solution must converge from here.
+.nodeset v(vssr)={vdd-0.95} v(fb)={vdd-0.95} v(gate)={0.44+13*iload}
++ v(xdut.stage1)={vdd-0.5-23*iload} v(xdut.cascode)={vdd-0.52+9*iload}
++ v(xdut.replica)={vdd-0.97-3*iload}
 
 * Current into the gate node
 igate 0 gate 0 ac 0
