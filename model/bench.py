@@ -11,6 +11,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from measure import psr
 from measure.waveforms import MeasureError, read_values
@@ -95,15 +96,23 @@ def simulate(path):
         raise MeasureError(f"{os.path.relpath(path)}: ngspice failed ({reason}); see {log}")
 
 
+def simulate_all(paths):
+    """Run decks side by side, one ngspice thread each, and fail on the first error."""
+    with ThreadPoolExecutor(max_workers=len(paths)) as pool:
+        for future in [pool.submit(simulate, path) for path in paths]:
+            future.result()
+
+
 def fit_load(folder, header, netlist, iload, cout):
     """Fitted parameter sets (fast, eco, shared) at one load current."""
+    runs = {mode_name: os.path.join(folder, f"amplifier_{mode_name}") for mode_name in MODES}
+    simulate_all([prepare(os.path.join(DECKS, "amplifier.sp"), runs[mode_name], header, netlist,
+                          {"mode": mode, "iload": iload})
+                  for mode_name, mode in MODES.items()])
     sets = {}
-    for mode_name, mode in MODES.items():
-        run = os.path.join(folder, f"amplifier_{mode_name}")
-        simulate(prepare(os.path.join(DECKS, "amplifier.sp"), run, header, netlist,
-                         {"mode": mode, "iload": iload}))
+    for mode_name, run in runs.items():
         op = read_values(os.path.join(run, "amplifier_op.txt"),
-                             ["offset_v", "vds_v", "vgs_v", "supply_v", "supply_a"])
+                         ["offset_v", "vds_v", "vgs_v", "supply_v", "supply_a"])
         values = fit.amplifier(run)
         values["vos"] = op["offset_v"]
         values["iq"] = op["supply_a"] - iload
@@ -126,6 +135,32 @@ def fit_load(folder, header, netlist, iload, cout):
     return sets["fast"][0], sets["eco"][0], shared
 
 
+def compare_load(folder, header, netlist, iload, cout):
+    """Model and transistor PSR at one load, both modes: {mode: (model, transistors)}."""
+    fast, eco, shared = fit_load(folder, header, netlist, iload, cout)
+    card = fit.model_card("ground_regulator_fit", fast, eco, shared)
+    decks = {}
+    for mode_name, mode in MODES.items():
+        params = {"mode": mode, "iload": iload}
+        run = os.path.join(folder, f"model_{mode_name}")
+        os.makedirs(run, exist_ok=True)
+        with open(os.path.join(run, "model_card.sp"), "w") as handle:
+            handle.write(card)
+        decks[(mode_name, "model")] = prepare(os.path.join(DECKS, "psr_model.sp"), run, header,
+                                              netlist, params)
+        run = os.path.join(folder, f"transistors_{mode_name}")
+        decks[(mode_name, "transistors")] = prepare(os.path.join(ROOT, "benches", "psr.sp"), run,
+                                                    header, netlist, params, with_top=True)
+    simulate_all(list(decks.values()))
+    results = {}
+    for mode_name in MODES:
+        model = psr.measure(os.path.dirname(decks[(mode_name, "model")]), "psr_model.dat",
+                            "psr_model_op.txt", ("output_v",))
+        transistors = psr.measure(os.path.dirname(decks[(mode_name, "transistors")]))
+        results[mode_name] = (model, transistors)
+    return results
+
+
 def measure(folder, header, netlist):
     """Fit at both loads, run model and transistors, and return the figures."""
     # Output capacitor, once
@@ -133,24 +168,15 @@ def measure(folder, header, netlist):
     simulate(prepare(os.path.join(DECKS, "output_capacitor.sp"), run, header, netlist, {}))
     cout = fit.output_capacitor(run)["cout"]
 
+    # Both loads side by side
     results = {}
-    for load_name, iload in LOADS.items():
-        fast, eco, shared = fit_load(os.path.join(folder, load_name), header, netlist,
-                                     iload, cout)
-        card = fit.model_card("ground_regulator_fit", fast, eco, shared)
-        for mode_name, mode in MODES.items():
-            params = {"mode": mode, "iload": iload}
-            run = os.path.join(folder, load_name, f"model_{mode_name}")
-            os.makedirs(run, exist_ok=True)
-            with open(os.path.join(run, "model_card.sp"), "w") as handle:
-                handle.write(card)
-            simulate(prepare(os.path.join(DECKS, "psr_model.sp"), run, header, netlist, params))
-            model = psr.measure(run, "psr_model.dat", "psr_model_op.txt", ("output_v",))
-            run = os.path.join(folder, load_name, f"transistors_{mode_name}")
-            simulate(prepare(os.path.join(ROOT, "benches", "psr.sp"), run, header, netlist,
-                             params, with_top=True))
-            transistors = psr.measure(run)
-            results[(load_name, mode_name)] = (model, transistors)
+    with ThreadPoolExecutor(max_workers=len(LOADS)) as pool:
+        futures = {load_name: pool.submit(compare_load, os.path.join(folder, load_name), header,
+                                          netlist, iload, cout)
+                   for load_name, iload in LOADS.items()}
+        for load_name, future in futures.items():
+            for mode_name, pair in future.result().items():
+                results[(load_name, mode_name)] = pair
 
     # The judged figure, fast mode at full load, then where else the model holds
     figures = {}
