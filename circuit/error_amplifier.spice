@@ -32,12 +32,17 @@ xrz2 eco VDD VSS rppd w=1u l=28.8u b=0 $ added in eco mode, 11.4 kohm in all
 xmsw eco MODE_BAR VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ shorts xrz2 in fast mode, about 150 ohm
 
 * Lower Rz as the load grows
-* xmrt has no DC drop across it and sees the stage 2 gate drive, so it conducts
-* about gm5 / 40 and pulls Rz down to about 3 kohm at 10 mA, while Rz stays whole
-* at 0.5 mA. The light-load zero then sits low, and the heavy-load stage 1 pole high.
+* xmrt has no DC drop across it and sees the stage 2 gate drive, so its
+* conductance follows gm5. It pulls Rz down at 10 mA, while Rz stays whole at
+* 0.5 mA. The light-load zero then sits low, and the heavy-load stage 1 pole
+* high, above the pole that the extracted zero node adds.
 xmrt zero stage1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u $ triode, tracks the stage 2 current
 
 * stage 2
+* Hold the replica's drain just below VSSR with a cascode, so that the gate moves
+* v / (gm ro) more than a ripple v on VSS and the pass current stays put. The copy
+* senses the gate at the pass device (GATE_SENSE), so the loop bench can open
+* every loop through VSSR in the gate line.
 xm5 GATE stage1 VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ 400 uA at 10 mA load; half the first release's width, so A_mid fits the 214 pF capacitor
 xm6 replica GATE VSS VSS sg13_lv_nmos w=60u l=0.15u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u $ one pass device unit, N = 25
 xmcas GATE cascode replica VSS sg13_lv_nmos w=60u l=0.15u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u $ holds the replica drain

@@ -806,6 +806,47 @@ figure and 7,938 um2 of MIM, so Cc stays at 11.9 pF. The row
 phase_margin_light_load stays a stretch row, and the datasheet gives 0.3 mA
 as the lightest load with 45 degrees (row phase_margin_minimum_load).
 
+Stage 1 headroom and the extracted margins
+------------------------------------------
+
+The error amplifier's own row failed once the 15 um stage 2 was drawn: stage 1
+had to fall to 0.43 V above VSS to drive 400 uA through the narrow PMOS at
+ss_hot, its cascode left saturation, and the stage 1 ripple read -26.35 dB at
+1 MHz against -27 dB (ripple bench, schematic, fast mode). Holding VSSR still in
+that bench changed nothing, so the cause was stage 1, not the replica. The
+stage 2 PMOS went to 20 um and Rz in fast mode to 4.0 kohm (xrz1 15 um), which
+keeps A_mid and brings the ripple to -32.2 dB there.
+
+The first whole sign-off with the amplifier extracted then read a phase margin
+of 41.1 degrees at ff_cold (10 mA, fast mode) against 50.4 on the schematic,
+and 43.9 at ss_cold. The extracted zero node carries 83 fF, mostly the bottom
+plates of Cc, and with Rz this adds a pole near 480 MHz that the schematic,
+which has no wire loads once a block is drawn, did not show. The crossover at
+10 mA was 120 MHz. The Rz triode xmrt was doubled to two fingers of 1 um, which
+lowers Rz and A_mid at 10 mA only. On the extracted amplifier (a scratch copy
+of its netlist with the second finger added, loop bench) the margin at 10 mA
+rose to 53.3 degrees at ff_cold, 58.3 at ss_cold and 60.4 at ff_hot, with the
+crossover at 69 to 94 MHz, while 0.5 mA stayed at 48.9 to 51.5 degrees.
+
+Operating point of the extracted amplifier
+------------------------------------------
+
+With the amplifier extracted finger by finger, ngspice's operating point often
+needed gmin stepping and at ss_cold in eco mode failed outright, and the
+transient fallback then ran for 20 to 70 s. In the error amplifier's ripple
+bench and the model's amplifier deck the fallback is worse than slow: their
+1 Hz and 1 F filters strand FB, and the run latched with VSSR at VSS (stage 1
+ripple bench, ss_cold, eco mode). The same netlist with its parallel fingers
+merged converges at once, as does the schematic, so this is numerical. Every
+bench with a current load now starts the solver at the gate, stage 1, cascode
+and replica voltages of regulation, written as functions of VDD and the load,
+and every simulation shunts each node to ground with 10 Gohm (rshunt), which
+adds 0.1 nA per volt against the smallest bias current of 0.67 uA. On the psr
+bench at ss_cold the figures moved by less than 0.15 dB with the shunt. The
+psr bench now also reads VDD - VSSR at its operating point and fails when it
+lies outside 0.935 to 0.965 V. Some eco-mode runs at light load still fall back
+to the transient operating point and land at regulation.
+
 Faults that the cancellation hides
 ----------------------------------
 
