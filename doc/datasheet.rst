@@ -108,10 +108,10 @@ Modes
      - Bias
      - Use
    * - high (VDD)
-     - fast: 10 uA per bias branch, Rz 5.5 kohm
+     - fast: 10 uA per bias branch, Rz 4.0 kohm
      - rejection of buck ripple at 1 MHz
    * - low (VSS)
-     - eco: 0.67 uA to the sinks and the tail, Rz 13 kohm
+     - eco: 0.67 uA to the sinks and the tail, Rz 11.4 kohm
      - low quiescent current; rejection at 100 kHz
 
 A change of MODE at 5 mA moves VSSR by a few mV; the row mode_toggle below
@@ -123,11 +123,11 @@ Electrical characteristics
 Every row of the specification, with the project's own rows, from the whole
 sign-off run named at the head of the table. The worst value is taken over
 the five corners and the row's conditions. "From" says which netlist made the
-figure: the error amplifier and the pass device are simulated from the
-netlists extracted from their drawn layouts, while the bias reference and the
-output capacitor are schematics; the model rows come from the Verilog-A model
-fitted at each corner. The sign-off labels the regulator's rows "met on the
-schematic" because two of its blocks are schematics.
+figure: the error amplifier, the pass device and the output capacitor are
+simulated from the netlists extracted from their drawn layouts, while the bias
+reference is a schematic; the model rows come from the Verilog-A model fitted
+at each corner. The sign-off labels the regulator's rows "met on the
+schematic" because the bias reference is still a schematic.
 
 .. include:: datasheet_results.rst
 
@@ -138,8 +138,8 @@ Rejection
 
 PSR from 1 kHz to 10 MHz at the typical corner, in both modes at 0.5 and
 10 mA, from the Verilog-A model (model/ground_regulator.va) with its
-parameters fitted from block simulations of the extracted amplifier and pass
-device. The circles are the transistors' own PSR at 100 kHz, 1 MHz and 10 MHz,
+parameters fitted from block simulations of the extracted amplifier, pass
+device and output capacitor. The circles are the transistors' own PSR at 100 kHz, 1 MHz and 10 MHz,
 simulated in the same run. The model's error against the transistors at each
 corner:
 
@@ -168,9 +168,14 @@ about one load current:
      - the error amplifier at its operating point: the response of its stage
        1 output to FB and to VSS
    * - stage 2 and gate
-     - gm5 from stage 1 into the diode gm6 to VSS, with gds5 to VDD and cg to
-       VSS
+     - gm5 from stage 1 into the replica's conductance gm6 to VSS, with gds5
+       to VDD and cg to VSS
      - the same runs, and a current driven into the GATE pin
+   * - replica
+     - gdsr (VSSR - VSS) into the gate node: the replica's drain follows VSSR
+       through its cascode, so a ripple v on VSS lifts the gate by
+       v gdsr / gm6, which cancels the pass device's gds
+     - the amplifier's gate response to VSSR, driven alone
    * - pass device
      - gm and gds between VSSR and VSS, with Cgs, Cgd and Cds
      - the pass device alone, its gate and drain held at the amplifier's
@@ -183,8 +188,9 @@ about one load current:
      - the amplifier's operating point
 
 The amplifier's runs hold its operating point through the pass device, the
-output capacitor and the load at DC only: a 1 GH choke isolates the pass gate
-and a 1 F capacitor holds FB to its source above 1 uHz. Stage 1's node is not
+output capacitor and the load at DC only: a 1 GH choke isolates the pass gate,
+a 1 F capacitor holds FB to its source above 1 uHz, and another holds VSSR to
+VDD, or drives it for the replica's run. Stage 1's node is not
 a pin, so only time constants are seen there: the model scales its network to
 r1 = 1 Mohm, and c1, c1v, Cc and Rz are the values on that scale.
 

@@ -22,20 +22,19 @@ xbias vdd vss en mode ibn ibc ibp en_buf en_bar mode_buf mode_bar bias_reference
 xdut vdd vss vref fb gate gate vssr ibn ibc ibp en_buf en_bar mode_bar error_amplifier
 xpass vssr gate vss pass_device
 xcout vssr vdd output_capacitor
-iload vdd vssr {iload}
+* Load with a resistor, not a current sink
+* With an ideal sink, the replica cancels VSSR's own conductance and the
+* operating point of the extracted amplifier does not converge in eco mode at
+* the slow, cold corners, and the 1 Hz filter on FB strands ngspice's transient
+* fallback in a latched state. The load type does not enter stage 1's ripple.
+rload vdd vssr {0.95/iload}
 
 * Close the loop at DC only
 * The 1 Hz low-pass holds FB to VDD at every analysed frequency, so FB carries no
 * ripple and the amplifier keeps the operating point of the closed loop.
 rfilter vssr fb 1meg
 cfilter fb vdd 160n
-* Start the solver near regulation, stage 2 included
-* The extracted amplifier's operating point does not converge from VSSR alone
-* at ss_cold in eco mode, and the transient fallback then leaves FB stranded on
-* its 1 Hz filter, latched with VSSR at VSS.
-.nodeset v(vssr)={vdd-0.95} v(fb)={vdd-0.95} v(gate)={0.44+13*iload}
-+ v(xdut.stage1)={vdd-0.5-23*iload} v(xdut.cascode)={vdd-0.52+9*iload}
-+ v(xdut.replica)={vdd-0.97-3*iload}
+.nodeset v(vssr)={vdd-0.95} v(fb)={vdd-0.95}
 
 .control
 set wr_singlescale

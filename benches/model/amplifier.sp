@@ -28,7 +28,13 @@ xdut vdd vss vref fb gate gate vssr ibn ibc ibp en_buf en_bar mode_bar error_amp
 lgate gate pass_gate 1g
 xpass vssr pass_gate vss pass_device
 xcout vssr vdd output_capacitor
-iload vdd vssr {iload}
+
+* Load with a resistor
+* An ideal sink leaves VSSR with almost no conductance once the replica cancels
+* the pass device's, and the operating point then fails to converge at the slow,
+* cold corners in eco mode. VSSR is held at AC, so the load type does not enter
+* the fit.
+rload vdd vssr {0.95/iload}
 
 * Hold VSSR at VDD above 1 uHz, or drive it
 cvssr vssr vssr_drive 1
@@ -38,13 +44,7 @@ vvssr vssr_drive vdd 0 ac 0
 rfilter vssr fb 1meg
 cfilter fb fb_drive 1
 vfb fb_drive vdd 0 ac 0
-
-* Start the solver near regulation, stage 2 included
-* The 1 F capacitors strand FB and VSSR if ngspice falls back to a transient
-* operating point, so the direct solution must converge from here.
-.nodeset v(vssr)={vdd-0.95} v(fb)={vdd-0.95} v(gate)={0.44+13*iload}
-+ v(xdut.stage1)={vdd-0.5-23*iload} v(xdut.cascode)={vdd-0.52+9*iload}
-+ v(xdut.replica)={vdd-0.97-3*iload}
+.nodeset v(vssr)={vdd-0.95} v(fb)={vdd-0.95}
 
 * Current into the gate node
 igate 0 gate 0 ac 0
