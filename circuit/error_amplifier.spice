@@ -27,8 +27,8 @@ xmp1 stage1 mirror VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4 ad=3.8p as=3.8p pd=21.
 * lag zero to VDD
 xcc1 stage1 zero cap_cmim w=63u l=63u $ Cc 2 x 5.95 pF
 xcc2 stage1 zero cap_cmim w=63u l=63u
-xrz1 zero eco VSS rppd w=1u l=15u b=0 $ Rz fast, 4.0 kohm with the switch, for light load
-xrz2 eco VDD VSS rppd w=1u l=28.8u b=0 $ added in eco mode, 11.4 kohm in all
+xrz1 zero eco VSS rppd w=1u l=13u b=0 $ Rz fast, 3.5 kohm with the switch, sets A_mid for the 214 pF capacitor
+xrz2 eco VDD VSS rppd w=1u l=28.8u b=0 $ added in eco mode, 10.9 kohm in all
 xmsw eco MODE_BAR VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ shorts xrz2 in fast mode, about 150 ohm
 
 * Lower Rz as the load grows
@@ -36,14 +36,14 @@ xmsw eco MODE_BAR VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.
 * conductance follows gm5. It pulls Rz down at 10 mA, while Rz stays whole at
 * 0.5 mA. The light-load zero then sits low, and the heavy-load stage 1 pole
 * high, above the pole that the extracted zero node adds.
-xmrt zero stage1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u $ triode, tracks the stage 2 current
+xmrt zero stage1 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=3 ad=0.72p as=0.72p pd=5.44u ps=5.44u $ triode, tracks the stage 2 current
 
 * stage 2
 * Hold the replica's drain just below VSSR with a cascode, so that the gate moves
 * v / (gm ro) more than a ripple v on VSS and the pass current stays put. The copy
 * senses the gate at the pass device (GATE_SENSE), so the loop bench can open
 * every loop through VSSR in the gate line.
-xm5 GATE stage1 VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ 400 uA at 10 mA load; half the first release's width, so A_mid fits the 214 pF capacitor
+xm5 GATE stage1 VDD VDD sg13_lv_pmos w=25u l=0.13u ng=5 ad=5.5p as=5.5p pd=32.2u ps=32.2u $ 400 uA at 10 mA load; wide enough for stage 1 headroom at ss, 1.15 V
 xm6 replica GATE VSS VSS sg13_lv_nmos w=60u l=0.15u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u $ one pass device unit, N = 25
 xmcas GATE cascode replica VSS sg13_lv_nmos w=60u l=0.15u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u $ holds the replica drain
 xmcn copy_p GATE_SENSE VSS VSS sg13_lv_nmos w=2.5u l=0.15u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ 1/24 of the replica

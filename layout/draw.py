@@ -593,8 +593,8 @@ def draw_error_amplifier(layout):
     d.rect("NWell", x_tail - 0.5, tail_well[1], source.right + 0.5, tie_tail[1] + 0.5)
 
     # Place the load mirror, stage 2 and the switches in one VDD well under the capacitors
-    drive = Row(d, "pmos", 0.13, 5.0, 4, 14.5, y_top)
-    triode = Row(d, "pmos", 0.13, 1.0, 2, drive.right + 0.8, y_top + 4.0)
+    drive = Row(d, "pmos", 0.13, 5.0, 5, 14.5, y_top)
+    triode = Row(d, "pmos", 0.13, 1.0, 3, drive.right + 0.8, y_top + 4.0)
     enable = Row(d, "pmos", 0.13, 1.0, 1, triode.right + 1.0, y_top + 4.0)
     mirror = Row(d, "pmos", 0.5, 5.0, 10, cascode1.strip(1) + 0.7, y_top)
     switch = Row(d, "pmos", 0.13, 5.0, 2, mirror.right + 2.4, y_top)
@@ -607,16 +607,16 @@ def draw_error_amplifier(layout):
                         (mirror, [0, 1, 3, 5, 7, 9, 10]), (switch, [0, 2])):
         for strip in strips:
             row.lead(strip, row.y, tie_top[0] + 0.2)
-    for strip in (1, 3):
+    for strip in (1, 3, 5):
         drive.lead(strip, y_top, drive.top)
     for strip in (2, 4, 6, 8):
         mirror.lead(strip, y_top, mirror.top)
     switch.lead(1, y_top, switch.top)
 
     # Extend the stage 2 gate bar to the finger of xmrt
-    stage1_bar = drive.bar(range(4), "bottom")
-    left, right = triode.gate(0)[0], triode.gate(1)[1]
-    d.rect("GatPoly", drive.gate(3)[1], stage1_bar - 0.15, right, stage1_bar + 0.15)
+    stage1_bar = drive.bar(range(5), "bottom")
+    left, right = triode.gate(0)[0], triode.gate(2)[1]
+    d.rect("GatPoly", drive.gate(4)[1], stage1_bar - 0.15, right, stage1_bar + 0.15)
     d.rect("GatPoly", left, stage1_bar, right, triode.y - POLY_END)
 
     # Join the mirror gates, and the diode drains down to their bar
@@ -633,7 +633,7 @@ def draw_error_amplifier(layout):
     enable.tap(1, enable.y + 0.05, stage1_track[1])
     d.rect("Metal2", enable.strip(1) - 0.3, stage1_track[0], mirror.strip(8) + 0.3, stage1_track[1])
     trunk_stage1 = cascode1.strip(1)
-    m2_bar(d, drive.gate_centre(0) - 0.2, trunk_stage1 + 0.3, stage1_bar, drive.gate_centre(3) + 0.2)
+    m2_bar(d, drive.gate_centre(0) - 0.2, trunk_stage1 + 0.3, stage1_bar, drive.gate_centre(4) + 0.2)
     for y in (sum(high) / 2, stage1_bar, sum(stage1_track) / 2):
         d.jog(2, trunk_stage1, y)
 
@@ -645,9 +645,9 @@ def draw_error_amplifier(layout):
 
     # Join the xm5 drains down to the replica gate
     gate_track = over_active(y_top, 0)
-    for strip in (1, 3):
+    for strip in (1, 3, 5):
         drive.tap(strip, *gate_track)
-    d.rect("Metal2", drive.strip(1) - 0.3, gate_track[0], drive.strip(3) + 0.3, gate_track[1])
+    d.rect("Metal2", drive.strip(1) - 0.3, gate_track[0], drive.strip(5) + 0.3, gate_track[1])
     trunk_gate = drive.strip(2)
     d.rect("Metal3", trunk_gate - 0.22, gate - 0.22, trunk_gate + 0.22, sum(gate_track) / 2 + 0.22)
     d.jog(2, trunk_gate, gate)
@@ -687,7 +687,7 @@ def draw_error_amplifier(layout):
     # Place Rz under the capacitors: zero, then eco, then VDD
     y_res = y_cap + 1.0
     eco_x = switch.strip(1)
-    zero_end, eco_end = place_rppd(d, 15.0, eco_x - 1.2 - 15.0, y_res)
+    zero_end, eco_end = place_rppd(d, 13.0, eco_x - 1.2 - 13.0, y_res)
     eco_end2, vdd_end = place_rppd(d, 28.8, eco_x + 1.2, y_res)
     d.rect("Metal1", eco_end[0], y_res + 0.02, eco_end2[1], y_res + 0.98)
     d.stack(1, 3, eco_x - 0.3, y_res + 0.1, eco_x + 0.3, y_res + 0.9)
@@ -697,8 +697,9 @@ def draw_error_amplifier(layout):
 
     # Take the xmrt drain up to the bottom plate, which is the zero node
     x = triode.strip(1)
-    triode.tap(1, triode.y + 0.05, triode.top - 0.05)
-    d.rect("Metal2", x - 0.25, triode.y, x + 0.25, triode.top)
+    for strip in (1, 3):
+        triode.tap(strip, triode.y + 0.05, triode.top - 0.05)
+    d.rect("Metal2", x - 0.25, triode.y, triode.strip(3) + 0.25, triode.top)
     d.rect("Metal3", x - 0.22, triode.y + 0.28, x + 0.22, y_cap)
     d.jog(2, x, triode.y + 0.5)
     d.stack(3, 5, x - 0.3, y_cap - 0.5, x + 0.3, y_cap + 0.1)
