@@ -108,10 +108,10 @@ Modes
      - Bias
      - Use
    * - high (VDD)
-     - fast: 10 uA per bias branch, Rz 4.0 kohm
+     - fast: 10 uA per bias branch, Rz 3.5 kohm
      - rejection of buck ripple at 1 MHz
    * - low (VSS)
-     - eco: 0.67 uA to the sinks and the tail, Rz 11.4 kohm
+     - eco: 0.67 uA to the sinks and the tail, Rz 10.9 kohm
      - low quiescent current; rejection at 100 kHz
 
 A change of MODE at 5 mA moves VSSR by a few mV; the row mode_toggle below
