@@ -55,26 +55,26 @@ def test_amplifier_fit_recovers_a_known_network(tmp_path):
         assert values[name] == pytest.approx(expected, rel=0.01), name
 
 
+def fit_with_double(folder, name):
+    """Fit the known amplifier with one stage 2 parameter doubled."""
+    STAGE2[name] *= 2
+    try:
+        known_amplifier(folder)
+        return fit.amplifier(folder)
+    finally:
+        STAGE2[name] /= 2
+
+
 def test_amplifier_fit_tells_the_two_stages_apart(tmp_path):
     # Double gm5: the gate follows, stage 1 does not
-    STAGE2["gm5"] *= 2
-    try:
-        known_amplifier(str(tmp_path))
-        values = fit.amplifier(str(tmp_path))
-    finally:
-        STAGE2["gm5"] /= 2
+    values = fit_with_double(str(tmp_path), "gm5")
     assert values["gm5"] == pytest.approx(2 * STAGE2["gm5"], rel=0.01)
     assert values["a1"] == pytest.approx(STAGE1["a1"], rel=0.01)
 
 
 def test_amplifier_fit_tells_the_replica_from_stage_2(tmp_path):
     # Double gdsr: the replica term follows, gds5 does not
-    STAGE2["gdsr"] *= 2
-    try:
-        known_amplifier(str(tmp_path))
-        values = fit.amplifier(str(tmp_path))
-    finally:
-        STAGE2["gdsr"] /= 2
+    values = fit_with_double(str(tmp_path), "gdsr")
     assert values["gdsr"] == pytest.approx(2 * STAGE2["gdsr"], rel=0.01)
     assert values["gds5"] == pytest.approx(STAGE2["gds5"], rel=0.01)
 

@@ -4,21 +4,25 @@ This is a ground-side linear regulator for IHP SG13G2. An NMOS pass device
 between the noisy ground VSS and a regulated return rail VSSR holds the load
 domain between VDD and VSSR at 0.95 V, so ripple from a buck converter on VSS
 does not reach the domain. The rejection comes from a two-stage error
-amplifier whose stage 1 output is referred to VDD and whose stage 2 drives the
-pass gate from a diode that rides with VSS. MODE selects fast bias, for
-rejection at 1 MHz, or eco bias, for low quiescent current. The circuit uses
-sg13_lv MOS, cap_cmim and rppd only and needs no off-chip capacitor.
+amplifier whose stage 1 output is referred to VDD, and whose stage 2 drives
+the pass gate from a replica of one pass-device unit. A cascode holds the
+replica's drain just below VSSR, so the gate follows a ripple on VSS with a
+gain of 1 + 1/(gm ro) and the pass device's own output conductance is
+cancelled. MODE selects fast bias, for rejection at 1 MHz, or eco bias, for
+low quiescent current. The circuit uses sg13_lv MOS, cap_cmim and rppd only
+and needs no off-chip capacitor.
 
 ```
   VDD ──┬──────────────┬─────────────────────┬────────────────┬──── load domain
         │              │                     │                │       (0.95 V)
   EN ──►│ bias_        │ error_amplifier     │ output_        │        │
  MODE ─►│ reference ──►│  stage 1: folded    │ capacitor      │        │
-        │ (rppd-set,   │  PMOS pair, load    │ (687 pF        │        │
+        │ (rppd-set,   │  PMOS pair, load    │ (214 pF        │        │
         │  mode-       │  mirror at VDD,     │  cap_cmim,     │        │
         │  switched    │  Cc + Rz to VDD     │  VSSR to VDD)  │        │
         │  mirrors)    │  stage 2: PMOS into │       │        │        │
-        │              │  a pass-device unit │       │        │        │
+        │              │  a cascoded replica │       │        │        │
+        │              │  of a pass unit     │       │        │        │
   VREF ─┼──────────────► (-)         gate ───┼──► pass_device │        │
         │              │ (+) ◄── SENSE ──────┼───────┴── VSSR ┴────────┘
   VSS ──┴──────────────┴─────────────────────┴── source and body of the pass device
