@@ -222,13 +222,37 @@ Layout
 ------
 
 The error amplifier and the pass device are drawn from the kit's PCells by
-layout/draw.py; their areas are the rows area_error_amplifier and
-area_pass_device above. The bias reference and the output capacitor are not
-drawn.
+layout/draw.py, and the output capacitor, 5 rows of 6 cap_cmim units of
+69 um, by layout/output_capacitor.py. Their areas are the rows
+area_error_amplifier, area_pass_device and area_output_capacitor above. The
+bias reference is not drawn.
+
+The IP holds 153,433 um2 of MIM, under the 174,800 um2 that the kit's DRC
+allows in one GDS with the recommended rules (MIM.gR):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitor
+     - Block
+     - MIM area
+   * - output capacitor, 30 units of 69 by 69 um
+     - output_capacitor
+     - 142,830 um2
+   * - Cc, 2 units of 63 by 63 um
+     - error_amplifier
+     - 7,938 um2
+   * - IBN and IBC hold capacitors, 2 units of 36.5 by 36.5 um
+     - bias_reference
+     - 2,665 um2
+
+A chip that carries the IP therefore keeps 21,367 um2 of MIM for itself.
 
 .. image:: error_amplifier.png
 
 .. image:: pass_device.png
+
+.. image:: output_capacitor.png
 
 What is not done
 ----------------
