@@ -1,6 +1,7 @@
 """Datasheet plots and tables from one whole sign-off run."""
 
 import argparse
+import csv
 import json
 import os
 import re
@@ -103,14 +104,14 @@ def stretch_value(runs, config, name, figures):
         raise DatasheetError(f"{config}: figure {key} is not a number: {value!r}")
     where = ""
     path = os.path.join(runs, config, "spec", "values.csv")
-    with open(path) as handle:
-        lines = handle.read().splitlines()
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split(",")
+    with open(path, newline="") as handle:
+        records = list(csv.reader(handle))
+    for number, fields in enumerate(records[1:], 2):
         try:
             found = float(fields[2])
         except (IndexError, ValueError):
-            raise DatasheetError(f"{path}: line {number} is not 'row,where,value,...': {line}")
+            raise DatasheetError(f"{path}: line {number} is not 'row,where,value,...': "
+                                 f"{','.join(fields)}")
         if fields[0] == name and abs(found - value) <= 1e-6 * max(1, abs(value)):
             where = fields[1]
     if not where:

@@ -10,10 +10,9 @@ ground ripple. It needs no off-chip capacitor.
 
 MODE selects one of two bias settings. Fast mode rejects ripple at 1 MHz.
 Eco mode draws about a sixth of the quiescent current and still rejects
-ripple at 100 kHz. The design has no logic: MODE and EN are pins, buffered by
-transistor inverters inside the bias reference. No self-checking logic bench,
-no reset test in Icarus and no OpenROAD flow apply, and the sign-off prints
-logic as not applicable.
+ripple at 100 kHz. The design has no logic yet: MODE and EN are pins,
+buffered by transistor inverters inside the bias reference. The output trim,
+whose control logic will be the first, is left to a later release.
 
 Block diagram
 -------------
@@ -24,19 +23,21 @@ Block diagram
            │              │                     │                │       (0.95 V)
      EN ──►│ bias_        │ error_amplifier     │ output_        │        │
     MODE ─►│ reference ──►│  stage 1: folded    │ capacitor      │        │
-           │ (rppd-set,   │  PMOS pair, load    │ (687 pF        │        │
+           │ (rppd-set,   │  PMOS pair, load    │ (214 pF        │        │
            │  mode-       │  mirror at VDD,     │  cap_cmim,     │        │
            │  switched    │  Cc + Rz to VDD     │  VSSR to VDD)  │        │
            │  mirrors)    │  stage 2: PMOS into │       │        │        │
-           │              │  a pass-device unit │       │        │        │
+           │              │  a cascoded replica │       │        │        │
+           │              │  of a pass unit     │       │        │        │
      VREF ─┼──────────────► (-)         gate ───┼──► pass_device │        │
            │              │ (+) ◄── SENSE ──────┼───────┴── VSSR ┴────────┘
      VSS ──┴──────────────┴─────────────────────┴── source and body of the pass device
 
 Stage 1 of the error amplifier is referred to VDD, and stage 2 drives the pass
-gate from a diode that rides with VSS. A VSS step therefore moves the pass
-device's gate and source together, and only its output resistance lets the
-ripple through, which the loop then removes.
+gate from a replica of one pass-device unit, whose drain a cascode holds just
+below VSSR. A VSS step therefore moves the pass device's gate by
+1 + 1/(gm ro) times the step, which cancels the current that its output
+resistance would let through, and the loop removes what is left.
 
 Pins
 ----
@@ -257,9 +258,14 @@ A chip that carries the IP therefore keeps 21,367 um2 of MIM for itself.
 What is not done
 ----------------
 
-signoff/pending is empty: every row of the specification is built and met
-in the run named in the tables. The stretch row psr_1mhz_fast_stretch (at
-most -35 dB) is missed at the slow corners and gates nothing; its worst
-figure, -31.25 dB at ss_hot, is in the table above. The bias reference and
-the output capacitor are not drawn, so their wiring is estimated, not
-extracted. An output trim is left to a later release.
+The output trim is not built. signoff/pending holds the five locked rows of
+its control logic (the self-checking bench, the reset test, and the flow's
+route violations and setup and hold slack), the trim DAC, the control logic
+and the logic's planted fault, so the regulator's sign-off ends SIGNOFF OPEN.
+Every other row of the specification is met in the run named in the tables.
+The bias reference is not drawn, so its wiring is estimated, not extracted.
+
+Below the specified load range the phase margin falls: the stretch rows at
+0.1 and 0.3 mA are missed (23.3 and 40.3 degrees at worst), and a run of the
+loop bench at 0.4 mA on the same circuit read 45.1 degrees at worst (ff_hot,
+fast mode). Keep at least 0.4 mA of load on the domain.

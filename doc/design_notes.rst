@@ -803,8 +803,10 @@ with the loop bench (schematic, working tree of commit 09a4930):
 
 Twice the Cc still misses 45 degrees at ff_hot, costs 5.5 dB of the main
 figure and 7,938 um2 of MIM, so Cc stays at 11.9 pF. The row
-phase_margin_light_load stays a stretch row, and the datasheet gives 0.3 mA
-as the lightest load with 45 degrees (row phase_margin_minimum_load).
+phase_margin_light_load stays a stretch row. With the final stage 2 the CI
+run in the README reads 23.3 degrees at 0.1 mA and 40.3 at 0.3 mA (stretch
+row phase_margin_minimum_load), and a loop run at 0.4 mA reads 45.1 degrees at
+worst, so the datasheet gives 0.4 mA as the lightest load.
 
 Stage 1 headroom and the extracted margins
 ------------------------------------------

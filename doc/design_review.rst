@@ -225,7 +225,7 @@ The findings R4-3 and R4-4 concern the output trim, which is not built yet.
      - blocking
      - The output capacitor is 30 units (142,830 um2, 214 pF at tt), drawn by
        layout/output_capacitor.py, and the IP holds 153,433 um2 of MIM in all.
-       The loop was re-closed for it (stage 2 PMOS 20 um, Rz 4.0 kohm in fast
+       The loop was re-closed for it (stage 2 PMOS 25 um, Rz 3.5 kohm in fast
        mode), and the replica in stage 2 cancels the pass device's ro path,
        which carries the rejection that the smaller loop gain gives up.
      - signoff/output_capacitor.toml (the kit's DRC with MIM.gR, LVS, row
