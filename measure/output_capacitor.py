@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from measure.waveforms import MeasureError, read_table
+from measure.waveforms import MeasureError, read_table, report_command
 from model.bench import simulate
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -73,24 +73,14 @@ def measure(folder):
     }
 
 
+def run_and_measure(folder, header, netlist):
+    run_view(folder, "extracted", header, netlist)
+    run_view(folder, "schematic", header, SCHEMATIC)
+    return measure(folder)
+
+
 def main():
-    try:
-        folder = os.path.abspath(os.environ["SIGNOFF_DIR"])
-        header = os.path.abspath(os.environ["SIGNOFF_HEADER"])
-        netlist = os.path.abspath(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as missing:
-        print(f"measure.output_capacitor: {missing.args[0]} is not set", file=sys.stderr)
-        return 1
-    try:
-        run_view(folder, "extracted", header, netlist)
-        run_view(folder, "schematic", header, SCHEMATIC)
-        figures = measure(folder)
-    except MeasureError as error:
-        print(f"measure.output_capacitor: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report_command("measure.output_capacitor", run_and_measure)
 
 
 if __name__ == "__main__":

@@ -40,6 +40,27 @@ def report(bench, measure):
         print(f"{name} = {value:.6g}")
 
 
+def report_command(label, work):
+    """Run a command bench's work on the sign-off's folder, header and netlist.
+
+    Prints the figures, or one error line, and returns the exit status.
+    """
+    try:
+        folder, header, netlist = [os.path.abspath(os.environ[name]) for name in
+                                   ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")]
+    except KeyError as missing:
+        print(f"{label}: {missing.args[0]} is not set", file=sys.stderr)
+        return 1
+    try:
+        figures = work(folder, header, netlist)
+    except MeasureError as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def _columns(header, file_name):
     # Pair a name written twice side by side into one complex vector
     groups = {}

@@ -14,7 +14,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from measure import psr
-from measure.waveforms import MeasureError, read_values
+from measure.waveforms import MeasureError, read_values, report_command
 from model import fit
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -199,22 +199,7 @@ def measure(folder, header, netlist):
 
 
 def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"model bench: {missing.args[0]} is not set", file=sys.stderr)
-        return 1
-    try:
-        figures = measure(os.path.abspath(folder), os.path.abspath(header),
-                          os.path.abspath(netlist))
-    except MeasureError as error:
-        print(f"model bench: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report_command("model bench", measure)
 
 
 if __name__ == "__main__":
