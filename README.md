@@ -259,4 +259,6 @@ for `make check`, against an aim of 30 minutes. Its regulator sign-off spent
 under the 10 minutes aimed at. The longest single run, from the file times
 of its run folder, was the model bench at ss_cold at about 69 s. Read the
 same way, the mismatch bench's 300 runs add up to about 1,660 s of the
-3,520 s that all the regulator's runs add up to.
+3,520 s that all the regulator's runs add up to. A second CI run, on commit
+34779d9, which adds these results, the datasheet, a test and a refactor of
+the command benches' reporting, was green in 555 s with the same figures.
