@@ -16,9 +16,9 @@ ven en_source vss {vdd}
 ren en_source en 1k
 
 * regulator blocks, wired as ground_regulator with the loop opened in the gate line
-* The replica in stage 2 closes a second loop from VSSR to the gate, so the
-* probe sits between the amplifier's gate output and the pass device, where
-* both loops pass.
+* The replica in stage 2 and its copy close two more loops from VSSR to the
+* gate, so the probe sits between the amplifier's gate output and the pass
+* device (with GATE_SENSE), where every loop through VSSR passes.
 xbias vdd vss en mode ibn ibc ibp en_buf en_bar mode_buf mode_bar bias_reference
 xamp vdd vss vref vssr gate pass_gate vssr ibn ibc ibp en_buf en_bar mode_bar error_amplifier
 xpass vssr pass_gate vss pass_device
