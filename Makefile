@@ -5,6 +5,7 @@ PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
 MODEL := build/model/ground_regulator.osdi
 CONFIGS := signoff/pass_device.toml signoff/error_amplifier.toml signoff/output_capacitor.toml \
+	signoff/idle_load.toml \
 	signoff/regulator.toml
 
 # Post scripts run as python3, so the virtual environment comes first on the path
@@ -29,7 +30,7 @@ test: venv
 # The kit's PCell library writes a fixed file name in the temporary folder,
 # so each drawing run gets a folder of its own (faults draw side by side)
 layout:
-	@for script in layout/draw.py layout/output_capacitor.py; do \
+	@for script in layout/draw.py layout/output_capacitor.py layout/idle_load.py; do \
 		tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) $$script; \
 		status=$$?; rm -rf $$tmp; [ $$status -eq 0 ] || exit $$status; \
 	done

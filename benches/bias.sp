@@ -13,7 +13,7 @@ vmode mode_source vss pwl(0 0 1u 0 {1u+ramp} {mode*vdd} {61u+ramp} {mode*vdd})
 rmode mode_source mode 1k
 
 * bias reference
-xbias vdd_pin vss en mode ibn ibc ibp en_buf en_bar mode_buf mode_bar bias_reference
+xbias vdd_pin vss en mode ibn ibc ibp ith ikick en_buf en_bar mode_buf mode_bar bias_reference
 
 * IBN load: sink diode and the gates of both folding sinks
 vibn ibn ibn_load 0

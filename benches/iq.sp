@@ -16,12 +16,17 @@ rmode mode_source mode 1k
 ven en_source vss {vdd}
 ren en_source en 1k
 
-* regulator and load
-xdut vdd_pin vss vssr vssr vref mode en ground_regulator
+* regulator blocks, wired as ground_regulator with the idle load's VDD through its own ammeter
+xbias vdd_pin vss en mode ibn ibc ibp ith ikick en_buf en_bar mode_buf mode_bar bias_reference
+xamp vdd_pin vss vref vssr gate gate cascode light vssr ibn ibc ibp iclamp kick en_buf en_bar mode_bar error_amplifier
+xpass vssr gate vss pass_device
+xcout vssr vdd_pin output_capacitor
+vidle vdd_pin vdd_idle 0
+xidle vdd_idle vss vssr gate cascode ith ikick iclamp kick light en_buf idle_load
 iload vdd vssr {iload}
-.nodeset v(vssr)={vdd-0.95} v(xdut.gate)={0.44+13*iload}
-+ v(xdut.xamp.stage1)={vdd-0.5-23*iload} v(xdut.xamp.cascode)={vdd-0.52+9*iload}
-+ v(xdut.xamp.replica)={vdd-0.97-3*iload}
+.nodeset v(vssr)={vdd-0.95} v(gate)={0.44+13*iload}
++ v(xamp.stage1)={vdd-0.5-23*iload} v(cascode)={vdd-0.52+9*iload}
++ v(xamp.replica)={vdd-0.97-3*iload}
 
 .control
 set wr_singlescale
@@ -29,6 +34,7 @@ set wr_vecnames
 tran 200n 10u
 let vout = v(vdd) - v(vssr)
 let ivdd = i(vpin)
-wrdata iq.dat ivdd vout
+let iidle = i(vidle)
+wrdata iq.dat ivdd vout iidle
 .endc
 .end

@@ -1,7 +1,7 @@
 * Ground regulator load step
 
 .include ../circuit/ground_regulator.spice
-.param mode=1
+.param mode=1 ilow=0.5m
 
 * supplies
 vdd vdd 0 {vdd}
@@ -15,13 +15,13 @@ rmode mode_source mode 1k
 ven en_source vss {vdd}
 ren en_source en 1k
 
-* regulator and a 0.5 to 10 mA load with 10 ns edges
+* regulator and an ilow to 10 mA load with 10 ns edges
 xdut vdd vss vssr vssr vref mode en ground_regulator
 vload vdd load 0
-iload load vssr pwl(0 0.5m 5u 0.5m 5.01u 10m 15u 10m 15.01u 0.5m 25u 0.5m)
-.nodeset v(vssr)={vdd-0.95} v(xdut.gate)=0.45
-+ v(xdut.xamp.stage1)={vdd-0.51} v(xdut.xamp.cascode)={vdd-0.52}
-+ v(xdut.xamp.replica)={vdd-0.97}
+iload load vssr pwl(0 {ilow} 5u {ilow} 5.01u 10m 15u 10m 15.01u {ilow} 25u {ilow})
+.nodeset v(vssr)={vdd-0.95} v(xdut.gate)={0.44+13*ilow}
++ v(xdut.xamp.stage1)={vdd-0.5-23*ilow} v(xdut.cascode)={vdd-0.52+9*ilow}
++ v(xdut.xamp.replica)={vdd-0.97-3*ilow}
 
 * Tighten ngspice's truncation-error tolerance from 7 to 1, so that the steps
 * follow each response closely and grow to the tran step of 50 ns only where

@@ -19,15 +19,16 @@ ren en_source en 1k
 * The replica in stage 2 and its copy close two more loops from VSSR to the
 * gate, so the probe sits between the amplifier's gate output and the pass
 * device (with GATE_SENSE), where every loop through VSSR passes.
-xbias vdd vss en mode ibn ibc ibp en_buf en_bar mode_buf mode_bar bias_reference
-xamp vdd vss vref vssr gate pass_gate vssr ibn ibc ibp en_buf en_bar mode_bar error_amplifier
+xbias vdd vss en mode ibn ibc ibp ith ikick en_buf en_bar mode_buf mode_bar bias_reference
+xamp vdd vss vref vssr gate pass_gate cascode light vssr ibn ibc ibp iclamp kick en_buf en_bar mode_bar error_amplifier
 xpass vssr pass_gate vss pass_device
 xcout vssr vdd output_capacitor
+xidle vdd vss vssr pass_gate cascode ith ikick iclamp kick light en_buf idle_load
 iload vdd vssr {iload}
 vprobe gate pass_gate dc 0 ac 1
 iinj 0 gate dc 0 ac 0
 .nodeset v(vssr)={vdd-0.95} v(gate)={0.44+13*iload}
-+ v(xamp.stage1)={vdd-0.5-23*iload} v(xamp.cascode)={vdd-0.52+9*iload}
++ v(xamp.stage1)={vdd-0.5-23*iload} v(cascode)={vdd-0.52+9*iload}
 + v(xamp.replica)={vdd-0.97-3*iload}
 
 * second output capacitor for its own value
@@ -37,14 +38,20 @@ vcap cref 0 dc 0 ac 1
 .control
 set wr_singlescale
 set wr_vecnames
-ac dec 50 1 10g
+
+* Keep the operating point
+op
+let output_v = v(vdd) - v(vssr)
+print output_v > loop_op.txt
+
+ac dec 20 1 10g
 let vx = v(gate)
 let ip = i(vprobe)
 let icap = i(vcap)
 wrdata loop_v.dat vx ip icap
 alter vprobe acmag = 0
 alter iinj acmag = 1
-ac dec 50 1 10g
+ac dec 20 1 10g
 let vx = v(gate)
 let ip = i(vprobe)
 wrdata loop_i.dat vx ip

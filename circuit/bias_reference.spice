@@ -1,6 +1,6 @@
 * Bias reference
 
-.subckt bias_reference VDD VSS EN MODE IBN IBC IBP EN_BUF EN_BAR MODE_BUF MODE_BAR
+.subckt bias_reference VDD VSS EN MODE IBN IBC IBP ITH IKICK EN_BUF EN_BAR MODE_BUF MODE_BAR
 
 * Buffer EN and MODE
 xen_inv_n EN_BAR EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum L, the least leaky lv NMOS
@@ -71,6 +71,22 @@ xibn_unit_clear ibn_unit EN_BAR VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.10
 xibn_fast ibn_fast bias_p VDD VDD sg13_lv_pmos w=140u l=4u ng=28 ad=26.6p as=28.1p pd=150.64u ps=161.24u $ 14 mirror units, on in fast mode
 xibn_fast_switch IBN fast_bar ibn_fast VDD sg13_lv_pmos w=28u l=0.5u ng=6 ad=5.32p as=6.72p pd=30.28u ps=40.2133u $ 14x xibn_unit_switch
 xibn_fast_clear ibn_fast EN_BAR VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as xibn_unit_clear
+
+* Source ITH
+xith_unit ith_unit bias_p VDD VDD sg13_lv_pmos w=10u l=4u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ one mirror unit, idle threshold 0.2 mA
+xith_unit_switch ITH EN_BAR ith_unit VDD sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as xibn_unit_switch
+xith_unit_clear ith_unit EN_BAR VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as xibn_unit_clear
+xith_fast ith_fast bias_p VDD VDD sg13_lv_pmos w=10u l=4u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ one more unit in fast mode, 0.4 mA
+xith_fast_switch ITH fast_bar ith_fast VDD sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as xibn_unit_switch
+xith_fast_clear ith_fast EN_BAR VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as xibn_unit_clear
+
+* Source IKICK at half of ITH
+xikick_unit ikick_unit bias_p VDD VDD sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ half mirror unit, 0.33 uA
+xikick_unit_switch IKICK EN_BAR ikick_unit VDD sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as xibn_unit_switch
+xikick_unit_clear ikick_unit EN_BAR VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as xibn_unit_clear
+xikick_fast ikick_fast bias_p VDD VDD sg13_lv_pmos w=5u l=4u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ half unit more in fast mode
+xikick_fast_switch IKICK fast_bar ikick_fast VDD sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as xibn_unit_switch
+xikick_fast_clear ikick_fast EN_BAR VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as xibn_unit_clear
 
 * Source IBC
 * Keep three units on in eco mode, so that the cascode bias of the error

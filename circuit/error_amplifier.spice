@@ -1,6 +1,6 @@
 * Error amplifier
 
-.subckt error_amplifier VDD VSS VREF FB GATE GATE_SENSE VSSR IBN IBC IBP EN_BUF EN_BAR MODE_BAR
+.subckt error_amplifier VDD VSS VREF FB GATE GATE_SENSE CASCODE LIGHT VSSR IBN IBC IBP ICLAMP KICK EN_BUF EN_BAR MODE_BAR
 
 * bias diodes
 xmbp IBP IBP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=0.76p pd=8.68u ps=4.38u $ tail unit, 10 uA
@@ -38,6 +38,25 @@ xmsw eco MODE_BAR VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.
 * high, above the pole that the extracted zero node adds.
 xmrt zero stage1 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=3 ad=0.72p as=0.72p pd=5.44u ps=5.44u $ triode, tracks the stage 2 current
 
+* Double Cc at light load
+* The idle load's LIGHT flag turns xmlight on while the idle load conducts, so
+* the lag zero halves below about 0.45 mA, where f_u falls toward it, and Cc
+* stays at two units for the rejection at 1 MHz at heavier loads.
+xcc3 stage1 zero_light cap_cmim w=63u l=63u $ 2 x 5.95 pF more
+xcc4 stage1 zero_light cap_cmim w=63u l=63u
+xmlight zero_light LIGHT zero VDD sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ as xmsw
+
+* Clamp stage 1 at the edge of stage 2
+* After a load release the input pair drives stage1 to VDD. While the idle
+* load's flag sinks ICLAMP, xmsc stops stage1 where xm5 still carries a few
+* microamps, so that the loop takes over at once when VSSR comes back. What
+* xmsc takes from stage1 goes out on KICK and turns the idle load on, until
+* VSSR is back. Between releases ICLAMP sits at VDD, and the clamp leaks
+* nothing into stage1.
+xmsr1 clamp_top clamp_top VDD VDD sg13_lv_pmos w=80u l=0.13u ng=16 ad=15.2p as=15.8p pd=87.6u ps=91.9u $ 3.2 x xm5, so xm5 carries a third of the stack current at the clamp
+xmsr2 ICLAMP ICLAMP clamp_top VDD sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ level shift, as xmsc
+xmsc KICK ICLAMP stage1 VDD sg13_lv_pmos w=40u l=0.5u ng=8 ad=7.6p as=7.6p pd=43.04u ps=43.04u $ 40 x xmsr2 for the full folded current
+
 * stage 2
 * Hold the replica's drain just below VSSR with a cascode, so that the gate moves
 * v / (gm ro) more than a ripple v on VSS and the pass current stays put. The copy
@@ -45,11 +64,11 @@ xmrt zero stage1 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=3 ad=0.72p as=0.72p pd=5.4
 * every loop through VSSR in the gate line.
 xm5 GATE stage1 VDD VDD sg13_lv_pmos w=25u l=0.13u ng=5 ad=5.5p as=5.5p pd=32.2u ps=32.2u $ 400 uA at 10 mA load; wide enough for stage 1 headroom at ss, 1.15 V
 xm6 replica GATE VSS VSS sg13_lv_nmos w=60u l=0.15u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u $ one pass device unit, N = 25
-xmcas GATE cascode replica VSS sg13_lv_nmos w=60u l=0.15u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u $ holds the replica drain
+xmcas GATE CASCODE replica VSS sg13_lv_nmos w=60u l=0.15u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u $ holds the replica drain
 xmcn copy_p GATE_SENSE VSS VSS sg13_lv_nmos w=2.5u l=0.15u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ 1/24 of the replica
 xmcp copy_p copy_p VDD VDD sg13_lv_pmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ copy mirror
-xmcm cascode copy_p VDD VDD sg13_lv_pmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ copy mirror
-xmcd cascode cascode VSSR VSS sg13_lv_nmos w=7.5u l=0.15u ng=2 ad=1.425p as=2.55p pd=8.26u ps=16.36u $ 1/3 of the cascode's current density
+xmcm CASCODE copy_p VDD VDD sg13_lv_pmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ copy mirror
+xmcd CASCODE CASCODE VSSR VSS sg13_lv_nmos w=7.5u l=0.15u ng=2 ad=1.425p as=2.55p pd=8.26u ps=16.36u $ 1/3 of the cascode's current density
 
 * enable clamps
 xmen1 stage1 EN_BUF VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ stage 2 off while disabled

@@ -250,6 +250,7 @@ def draw_pass_device(layout):
 # Error amplifier
 
 LEAD = 0.21
+CAP_GAP = 1.8
 
 
 class Drawing:
@@ -403,6 +404,17 @@ def gate_head(drawing, x, y, finger):
     drawing.rect("Metal1", x - 0.15, y - 0.16, x + 0.15, y + 0.16)
     drawing.rect("Metal2", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
     drawing.fill("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def plate_pad(drawing, x, y, y_cap):
+    """Take a Metal3 line up from y to a TopMetal1 pad that joins the capacitor top plates above"""
+    pad = (y_cap - 3.24, y_cap - 1.6)
+    centre = sum(pad) / 2
+    drawing.rect("Metal3", x - 0.22, y, x + 0.22, centre)
+    drawing.rect("TopMetal1", x - 0.82, pad[0], x + 0.82, y_cap + 2.0)
+    drawing.rect("Metal5", x - 0.82, pad[0], x + 0.82, pad[1])
+    drawing.rect("TopVia1", x - 0.21, centre - 0.21, x + 0.21, centre + 0.21)
+    drawing.stack(3, 5, x - 0.5, pad[0] + 0.2, x + 0.5, pad[1] - 0.2)
 
 
 def draw_error_amplifier(layout):
@@ -668,21 +680,19 @@ def draw_error_amplifier(layout):
     mode_bar = switch.bar([0, 1], "bottom")
     m2_bar(d, switch.gate_centre(0) - 0.2, switch.gate_centre(1) + 0.2, mode_bar)
 
-    # Place the lag capacitors and join their top plates on TopMetal1
+    # Place the lag capacitors, the switched pair above them, and join all top plates on TopMetal1
     y_cap = tie_top[1] + 2.5
     for x in (0.6, 64.8):
         place_device(layout, cell, "cmim", {"w": "63u", "l": "63u"}, x, y_cap)
-    d.rect("TopMetal1", 62.0, y_cap, 66.4, y_cap + 63.0)
     d.rect("Metal5", 63.0, y_cap - 0.6, 65.4, y_cap + 63.6)
+    y_light = y_cap + 63.0 + CAP_GAP
+    for x in (0.6, 64.8):
+        place_device(layout, cell, "cmim", {"w": "63u", "l": "63u"}, x, y_light)
+    d.rect("Metal5", 63.0, y_light - 0.6, 65.4, y_light + 63.6)
+    d.rect("TopMetal1", 62.0, y_cap, 66.4, y_light + 63.0)
 
     # Take stage 1 up to the top plates
-    pad = (y_cap - 3.24, y_cap - 1.6)
-    centre = sum(pad) / 2
-    d.rect("Metal3", trunk_stage1 - 0.22, high[0], trunk_stage1 + 0.22, centre)
-    d.rect("TopMetal1", trunk_stage1 - 0.82, pad[0], trunk_stage1 + 0.82, y_cap + 2.0)
-    d.rect("Metal5", trunk_stage1 - 0.82, pad[0], trunk_stage1 + 0.82, pad[1])
-    d.rect("TopVia1", trunk_stage1 - 0.21, centre - 0.21, trunk_stage1 + 0.21, centre + 0.21)
-    d.stack(3, 5, trunk_stage1 - 0.5, pad[0] + 0.2, trunk_stage1 + 0.5, pad[1] - 0.2)
+    plate_pad(d, trunk_stage1, high[0], y_cap)
 
     # Place Rz under the capacitors: zero, then eco, then VDD
     y_res = y_cap + 1.0
@@ -714,6 +724,76 @@ def draw_error_amplifier(layout):
     for y1, y2 in rails:
         d.stack(1, 3, trunk_vdd - 0.5, y1, trunk_vdd + 0.5, y2)
     d.label("Metal3", "VDD", trunk_vdd - 0.5, rails[0][1] + 1.0, trunk_vdd + 0.5, rails[1][0] - 1.0)
+
+    # Place the stage 1 clamp and the light-load switch over the tail source's tie, in its well
+    y_clamp = tie_tail[1] + 1.0
+    release_diode = Row(d, "pmos", 0.13, 5.0, 16, trunk_vdd + 1.5, y_clamp)
+    release_shift = Row(d, "pmos", 0.5, 1.0, 1, release_diode.right + 0.8, y_clamp + 4.0)
+    release_clamp = Row(d, "pmos", 0.5, 5.0, 8, release_shift.right + 1.0, y_clamp)
+    stage1_pad = release_clamp.right + 1.2
+    light = Row(d, "pmos", 0.13, 5.0, 2, stage1_pad + 1.5, y_clamp)
+    d.rect("NWell", x_tail - 0.5, tie_tail[0], source.right + 0.5, y_clamp + 5.9)
+
+    # Join the xmsr1 sources to the tie and its drains to its gates
+    clamp_top = release_diode.bar(range(16), "top")
+    for strip in range(0, 17, 2):
+        release_diode.lead(strip, tie_tail[1] - 0.2, release_diode.top)
+    for strip in range(1, 16, 2):
+        release_diode.lead(strip, y_clamp, clamp_top)
+
+    # Join xmsr2 to the top of xmsr1, and its drain to the gates of xmsr2 and xmsc
+    shift_track = over_active(y_clamp, 2)
+    release_diode.tap(15, *shift_track)
+    release_shift.tap(0, *shift_track)
+    d.rect("Metal2", release_diode.strip(15) - 0.3, shift_track[0],
+           release_shift.strip(0) + 0.3, shift_track[1])
+    iclamp = release_clamp.bar(range(8), "top")
+    release_shift.bar([0], "top")
+    release_shift.lead(1, release_shift.y, iclamp)
+    d.rect("GatPoly", release_shift.gate(0)[1], iclamp - 0.15, release_clamp.gate(0)[0], iclamp + 0.15)
+    d.rect("Metal1", release_shift.gate_centre(0), iclamp - 0.13, release_clamp.gate_centre(0), iclamp + 0.13)
+    m2_bar(d, release_clamp.gate_centre(0) - 0.2, release_clamp.gate_centre(7) + 0.2, iclamp)
+
+    # Join the xmsc sources to the top plates, which are stage 1, and its drains to KICK
+    clamp_source = over_active(y_clamp, 0)
+    kick = over_active(y_clamp, 1)
+    for strip in range(0, 9, 2):
+        release_clamp.tap(strip, *clamp_source)
+    for strip in range(1, 8, 2):
+        release_clamp.tap(strip, *kick)
+    d.rect("Metal2", release_clamp.strip(0) - 0.3, clamp_source[0], stage1_pad + 0.3, clamp_source[1])
+    d.rect("Metal2", release_clamp.strip(1) - 0.3, kick[0], release_clamp.strip(7) + 0.3, kick[1])
+    d.jog(2, stage1_pad, sum(clamp_source) / 2)
+    plate_pad(d, stage1_pad, sum(clamp_source) / 2, y_cap)
+
+    # Join the xmlight sources to the zero node on the lower plates, and its drain to the upper plates
+    zero = over_active(y_clamp, 0)
+    zero_light = over_active(y_clamp, 1)
+    zero_x = light.right + 0.8
+    zero_light_x = zero_x + 1.2
+    for strip in (0, 2):
+        light.tap(strip, *zero)
+    light.tap(1, *zero_light)
+    d.rect("Metal2", light.strip(0) - 0.3, zero[0], zero_x + 0.3, zero[1])
+    d.rect("Metal2", light.strip(1) - 0.3, zero_light[0], zero_light_x + 0.3, zero_light[1])
+    d.jog(2, zero_x, sum(zero) / 2)
+    d.rect("Metal3", zero_x - 0.22, sum(zero) / 2, zero_x + 0.22, y_cap)
+    d.stack(3, 5, zero_x - 0.3, y_cap - 0.5, zero_x + 0.3, y_cap + 0.1)
+    d.jog(2, zero_light_x, sum(zero_light) / 2)
+    d.jog(3, zero_light_x, sum(zero_light) / 2)
+    d.rect("Metal4", zero_light_x - 0.22, sum(zero_light) / 2, zero_light_x + 0.22, y_light + 0.3)
+    d.jog(4, zero_light_x, y_light + 0.3)
+    light_bar = light.bar([0, 1], "top")
+    m2_bar(d, light.gate_centre(0) - 0.2, light.gate_centre(1) + 0.2, light_bar)
+
+    # Label the clamp, switch and cascode ports
+    d.label("Metal2", "ICLAMP", release_clamp.gate_centre(0), iclamp - 0.19,
+            release_clamp.gate_centre(3), iclamp + 0.19)
+    d.label("Metal2", "KICK", release_clamp.strip(1), kick[0], release_clamp.strip(7), kick[1])
+    d.label("Metal2", "LIGHT", light.gate_centre(0) - 0.2, light_bar - 0.19, light.gate_centre(1) + 0.2,
+            light_bar + 0.19)
+    d.label("Metal1", "CASCODE", replica_cascode.gate_centre(0), cascode_bar - 0.13,
+            replica_cascode.gate_centre(3), cascode_bar + 0.13)
 
     # Label the bias and input ports on their gate bars
     d.label("Metal2", "IBN", sinks.gate_centre(1), ibn - 0.19, sinks.gate_centre(4), ibn + 0.19)

@@ -7,7 +7,7 @@ from measure.waveforms import (RIPPLE_LIMIT, VOUT_MAX, VOUT_MIN, MeasureError, l
 
 
 def measure(folder):
-    t, vectors = read_table(os.path.join(folder, "iq.dat"), "time", real=["ivdd", "vout"])
+    t, vectors = read_table(os.path.join(folder, "iq.dat"), "time", real=["ivdd", "vout", "iidle"])
     start, stop = last_part(t, 0.5)
 
     # Check that the output is regulated
@@ -22,7 +22,8 @@ def measure(folder):
             f"iq.dat: vout moves {ripple * 1e3:.2f} mV peak to peak over the last half "
             f"of the run, not below {RIPPLE_LIMIT * 1e3:g} mV")
 
-    return {"iq_ua": mean(t, vectors["ivdd"], start, stop) * 1e6}
+    return {"iq_ua": mean(t, vectors["ivdd"], start, stop) * 1e6,
+            "idle_load_ua": mean(t, vectors["iidle"], start, stop) * 1e6}
 
 
 if __name__ == "__main__":

@@ -19,6 +19,11 @@ its second, so iinj pushes current into gate. vx is v(gate), the node at the
 positive terminal of vprobe where the current is injected. ip is i(vprobe),
 which ngspice counts positive from gate through the probe into pass_gate.
 
+The bench first prints VDD - VSSR at its operating point as output_v into
+loop_op.txt, and the measurement fails outside the regulating range, because
+some corners reach their operating point through ngspice's transient
+fallback, and a point off regulation would still give a phase margin.
+
 The output capacitance is measured in the same bench on a second instance of
 the output capacitor, connected from node cref to ground and driven by
 
@@ -31,14 +36,14 @@ frequency:
 
     set wr_singlescale
     set wr_vecnames
-    ac dec 50 1 10g
+    ac dec 20 1 10g
     let vx = v(gate)
     let ip = i(vprobe)
     let icap = i(vcap)
     wrdata loop_v.dat vx ip icap
     alter vprobe acmag = 0
     alter iinj acmag = 1
-    ac dec 50 1 10g
+    ac dec 20 1 10g
     let vx = v(gate)
     let ip = i(vprobe)
     wrdata loop_i.dat vx ip
@@ -60,12 +65,15 @@ import os
 import numpy as np
 
 from measure.ac import at_frequency, tian_loop_gain, unity_crossing
-from measure.waveforms import MeasureError, read_table, report
+from measure.waveforms import MeasureError, read_operating_point, read_table, report
 
 CAP_FREQUENCY = 1e6
 
 
 def measure(folder):
+    # Check that the run regulates before reading its loop
+    point = read_operating_point(os.path.join(folder, "loop_op.txt"), ["output_v"])
+
     freq, voltage_run = read_table(os.path.join(folder, "loop_v.dat"), "frequency",
                                    complex=["vx", "ip", "icap"])
     freq_current, current_run = read_table(os.path.join(folder, "loop_i.dat"), "frequency",
@@ -85,6 +93,7 @@ def measure(folder):
         raise MeasureError("loop_v.dat: icap carries no capacitive current at 1 MHz")
 
     return {
+        "output_v": point["output_v"],
         "phase_margin_deg": phase_margin,
         "ugb_mhz": ugb / 1e6,
         "dc_loop_gain_db": float(20 * np.log10(np.abs(gain[0]))),

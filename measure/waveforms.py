@@ -12,6 +12,9 @@ VOUT_MAX = 0.965
 SETTLE_BAND = 0.010
 RIPPLE_LIMIT = 0.002
 
+# Share of a current swing at which an edge is taken to start
+EDGE_START = 0.01
+
 
 class MeasureError(Exception):
     """The run does not give the figure, so nothing may be printed for it."""
@@ -247,6 +250,58 @@ def crossings(t, y, level):
 
 def midpoint(y):
     return (float(np.min(y)) + float(np.max(y))) / 2
+
+
+def edge_start(t, y, middle, low, high, direction, signal):
+    """Time where y last left its old level before crossing middle."""
+    swing = high - low
+    level = low + EDGE_START * swing if direction > 0 else high - EDGE_START * swing
+    before = [time for time, sense in crossings(t, y, level)
+              if sense == direction and time <= middle]
+    if not before:
+        raise MeasureError(f"{signal} is not at its old level before an edge")
+    return before[-1]
+
+
+def level_before(t, vout, start, span, file_name, label):
+    """Mean of vout over span before start, which must be a regulated level."""
+    if start - span < t[0]:
+        raise MeasureError(
+            f"{file_name}: the {label} starts {(start - t[0]) * 1e6:.3g} us into the run, "
+            f"less than the {span * 1e6:g} us needed for the reference")
+    level = mean(t, vout, start - span, start)
+    if not VOUT_MIN <= level <= VOUT_MAX:
+        raise MeasureError(
+            f"{file_name}: vout is {level:.4f} V before the {label}, outside "
+            f"{VOUT_MIN} to {VOUT_MAX} V, so the regulator is not regulating")
+    return level
+
+
+def distance_from(t, vout, reference, start, stop):
+    """Largest distance of vout from reference between start and stop, in mV."""
+    _, values = segment(t, vout, start, stop)
+    return float(np.max(np.abs(values - reference)) * 1e3)
+
+
+def read_operating_point(path, names):
+    """Values of a bench's operating point, which must regulate (output_v)."""
+    point = read_values(path, names)
+    if not VOUT_MIN <= point["output_v"] <= VOUT_MAX:
+        raise MeasureError(
+            f"{os.path.basename(path)}: VDD - VSSR is {point['output_v']:.4f} V, outside "
+            f"{VOUT_MIN} to {VOUT_MAX} V, so the regulator is not at its operating point")
+    return point
+
+
+def two_edge_starts(t, y, signal, order):
+    """Start times of a step of y and of its step back, in the order given.
+
+    order is (-1, 1) for falling then rising, (1, -1) for rising then falling.
+    """
+    low, high = float(np.min(y)), float(np.max(y))
+    first, second = one_edge_each(crossings(t, y, midpoint(y)), signal, order)
+    return (edge_start(t, y, first, low, high, order[0], signal),
+            edge_start(t, y, second, low, high, order[1], signal))
 
 
 def one_edge_each(found, signal, order):

@@ -22,7 +22,7 @@ datasheet = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(datasheet)
 DatasheetError = datasheet.DatasheetError
 
-TRANSISTORS = "transistors: amplifier, pass device and capacitor extracted, bias schematic"
+TRANSISTORS = "transistors: amplifier, pass device, capacitor and idle load extracted, bias schematic"
 MODEL = "model, fitted from the extracted amplifier, pass device and capacitor"
 
 
@@ -65,7 +65,9 @@ def test_results_table():
                ("pass_device: pass_gain", "gm x ro at 10 mA", "at least 8.2", "8.4512",
                 "ff_hot", "extracted layout"),
                ("output_capacitor: capacitor_error", "extracted against schematic",
-                "at least -5, at most 5", "0.16 %", "ff_hot", "extracted layout")))
+                "at least -5, at most 5", "0.16 %", "ff_hot", "extracted layout"),
+               ("idle_load: idle_load_lu_b", "LU.b distance", "at most 20", "6.001 um", "tt",
+                "extracted layout")))
     assert datasheet.results_table(RUN, NAME, CONFIGS) == expected
 
 

@@ -92,7 +92,7 @@ def test_psr_without_its_operating_point_fails(tmp_path):
 
 # Loop gain from synthetic runs
 
-def write_loop_runs(folder, freq, gain, capacitance=700e-12, drop_icap=False):
+def write_loop_runs(folder, freq, gain, capacitance=700e-12, drop_icap=False, output_v=0.9502):
     """Write both injection runs of a loop whose loop gain is gain.
 
     The driving and the sensing side both have an admittance of 1 S, so the
@@ -107,6 +107,8 @@ def write_loop_runs(folder, freq, gain, capacitance=700e-12, drop_icap=False):
     current_run = {"vx": 1 / total, "ip": sense / total}
     write_table(os.path.join(folder, "loop_v.dat"), "frequency", freq, voltage_run)
     write_table(os.path.join(folder, "loop_i.dat"), "frequency", freq, current_run)
+    with open(os.path.join(folder, "loop_op.txt"), "w") as handle:
+        handle.write(f"output_v = {output_v:.10e}\n")
 
 
 def two_pole(freq, dc_gain, first, second):
@@ -162,6 +164,23 @@ def test_loop_without_a_crossing_fails(tmp_path, gain, stop, message):
         measure.loop.measure(str(tmp_path))
 
 
+@pytest.mark.parametrize("output_v", [1.0361, 0.9200])
+def test_loop_off_regulation_fails(tmp_path, output_v):
+    # A transient fallback that lands off regulation still has a loop gain
+    freq = sweep(1, 1e10, 50)
+    write_loop_runs(str(tmp_path), freq, two_pole(freq, 1000, 1e3, 1e7), output_v=output_v)
+    with pytest.raises(MeasureError, match="not at its operating point"):
+        measure.loop.measure(str(tmp_path))
+
+
+def test_loop_without_operating_point_fails(tmp_path):
+    freq = sweep(1, 1e10, 50)
+    write_loop_runs(str(tmp_path), freq, two_pole(freq, 1000, 1e3, 1e7))
+    os.remove(tmp_path / "loop_op.txt")
+    with pytest.raises(MeasureError, match="loop_op.txt not found"):
+        measure.loop.measure(str(tmp_path))
+
+
 def test_loop_files_that_disagree_fail(tmp_path):
     freq = sweep(1, 1e10, 50)
     write_loop_runs(str(tmp_path), freq, two_pole(freq, 1000, 1e3, 1e7), drop_icap=True)
@@ -206,6 +225,7 @@ def linear_loop_crossing():
 def linear_loop_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("loop_linear")
     shutil.copy(os.path.join(CASES, "loop_linear.cir"), folder)
+    shutil.copy(os.path.join(CASES, "loop_op.txt"), folder)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"

@@ -5,7 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from measure import iq, load_step, mismatch, mode_toggle, regulation, startup
+from measure import (iq, load_blip, load_release, load_step, mismatch, mode_toggle, regulation,
+                     startup)
 from measure.waveforms import MeasureError, write_table
 
 EDGE = 10e-9
@@ -43,11 +44,11 @@ def uneven_grid(stop, edges, largest=20e-9, first=0.1e-9):
 # Load step
 
 def write_load_step(folder, rise_mv, fall_mv, rise_at=5e-6, fall_at=15e-6, vout_level=0.951,
-                    falling_first=False, edge=EDGE, uneven=False):
+                    falling_first=False, edge=EDGE, uneven=False, light=0.5e-3):
     t = np.arange(0, 25e-6 + 0.5e-9, 1e-9)
     if uneven:
         t = uneven_grid(25e-6, [rise_at, rise_at + edge, fall_at, fall_at + edge])
-    light, heavy = 0.5e-3, 10e-3
+    heavy = 10e-3
     if falling_first:
         light, heavy = heavy, light
     iload = pwl(t, [(0, light), (rise_at, light), (rise_at + edge, heavy),
@@ -96,6 +97,23 @@ def test_load_step_rejects_a_run_it_cannot_measure(tmp_path, change, message):
         load_step.measure(str(tmp_path))
 
 
+@pytest.mark.parametrize("uneven", [False, True])
+def test_load_step_from_idle(tmp_path, uneven):
+    write_load_step(tmp_path, 256, 135, light=10e-6, uneven=uneven)
+    figures = load_step.measure(str(tmp_path))
+    print(figures)
+    assert figures["rise_deviation_mv"] == pytest.approx(256, abs=0.1)
+    assert figures["fall_deviation_mv"] == pytest.approx(135, abs=0.1)
+    assert figures["vssr_deviation_mv"] > 200
+
+
+def test_load_step_from_idle_rejects_an_unregulated_idle_level(tmp_path):
+    # A pass device that leaks more than the idle load lets VDD - VSSR rise
+    write_load_step(tmp_path, 40, 25, light=10e-6, vout_level=1.036)
+    with pytest.raises(MeasureError, match="vout is 1.0360 V before the rising edge"):
+        load_step.measure(str(tmp_path))
+
+
 def test_load_step_needs_exactly_two_edges(tmp_path):
     t = np.linspace(0, 20e-6, 2001)
     iload = np.where(np.sin(2 * math.pi * 1e5 * t) > 0, 10e-3, 0.5e-3)
@@ -105,6 +123,152 @@ def test_load_step_needs_exactly_two_edges(tmp_path):
     write_table(tmp_path / "load_step.dat", "time", t, {"vout": 0.95 + 0 * t})
     with pytest.raises(MeasureError, match="no vector iload"):
         load_step.measure(str(tmp_path))
+
+
+# Load release
+
+def write_load_release(folder, release_mv, return_mv, hold=3e-6, level=0.949, stop_after=15e-6,
+                       uneven=False, restore=True):
+    release_at = 5e-6
+    return_at = release_at + EDGE + hold
+    stop = return_at + EDGE + stop_after
+    t = np.arange(0, stop + 0.5e-9, 1e-9)
+    if uneven:
+        t = uneven_grid(stop, [release_at, release_at + EDGE, return_at, return_at + EDGE])
+    points = [(0, 10e-3), (release_at, 10e-3), (release_at + EDGE, 10e-6)]
+    if restore:
+        points += [(return_at, 10e-6), (return_at + EDGE, 10e-3)]
+    iload = pwl(t, points + [(t[-1], points[-1][1])])
+
+    # Let the output rise on the release and fall on the return, both from the old level
+    vout = (level + bump(t, release_at, release_mv * 1e-3)
+            - bump(t, return_at, return_mv * 1e-3, tau=100e-9))
+    write_table(folder / "load_release.dat", "time", t, {"vout": vout, "iload": iload})
+
+
+@pytest.mark.parametrize("release_mv, return_mv", [(130, 90), (60, 150)])
+def test_load_release_peaks(tmp_path, release_mv, return_mv):
+    write_load_release(tmp_path, release_mv, return_mv)
+    figures = load_release.measure(str(tmp_path))
+    print(figures)
+    assert figures["release_peak_mv"] == pytest.approx(release_mv, abs=0.05)
+    assert figures["return_peak_mv"] == pytest.approx(return_mv, abs=0.05)
+    assert figures["peak_mv"] == pytest.approx(max(release_mv, return_mv), abs=0.05)
+
+
+def test_load_release_on_an_uneven_grid(tmp_path):
+    write_load_release(tmp_path, 130, 90, uneven=True)
+    figures = load_release.measure(str(tmp_path))
+    print(figures)
+    assert figures["release_peak_mv"] == pytest.approx(130, abs=0.1)
+    assert figures["return_peak_mv"] == pytest.approx(90, abs=0.1)
+
+
+def test_load_release_short_hold_keeps_the_first_reference(tmp_path):
+    # The return comes while the output is still high, so its dip counts from the old level
+    write_load_release(tmp_path, 130, 650, hold=0.2e-6)
+    figures = load_release.measure(str(tmp_path))
+    print(figures)
+    t = np.arange(5.21e-6, 10e-6, 1e-9)
+    dip = bump(t, 5.21e-6, 0.650, tau=100e-9) - bump(t, 5e-6, 0.130)
+    assert figures["return_peak_mv"] == pytest.approx(dip.max() * 1e3, abs=0.05)
+    assert 200 < figures["return_peak_mv"] < 650
+
+
+def test_load_release_peak_above_the_limit_reads_as_it_is(tmp_path):
+    write_load_release(tmp_path, 135, 650)
+    figures = load_release.measure(str(tmp_path))
+    print(figures)
+    assert figures["peak_mv"] == pytest.approx(650, abs=0.05)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"level": 1.036}, "vout is 1.0360 V before the release"),
+    ({"level": 0.0}, "not regulating"),
+    ({"stop_after": 2e-6}, "less than the 10 us needed"),
+    ({"restore": False}, "0 rising edges"),
+])
+def test_load_release_rejects_a_run_it_cannot_measure(tmp_path, change, message):
+    write_load_release(tmp_path, 130, 90, **change)
+    with pytest.raises(MeasureError, match=message):
+        load_release.measure(str(tmp_path))
+
+
+def test_load_release_needs_its_file(tmp_path):
+    with pytest.raises(MeasureError, match="load_release.dat not found"):
+        load_release.measure(str(tmp_path))
+
+
+# Load blip
+
+def write_load_blip(folder, ring_pp_mv, level=0.953, release=False, blip_at=None, decay=None,
+                    blip=True, uneven=False):
+    drop_at = 5e-6
+    if blip_at is None:
+        blip_at = drop_at + (0.2e-6 if release else 0)
+    t = np.arange(0, 60e-6 + 0.5e-9, 2e-9)
+    if uneven:
+        t = uneven_grid(60e-6, [drop_at, drop_at + EDGE, blip_at, blip_at + EDGE,
+                                blip_at + 0.5e-6, blip_at + 0.5e-6 + EDGE], largest=50e-9)
+    light = 10e-6
+    points = [(0, 10e-3 if release else light), (drop_at, 10e-3 if release else light),
+              (drop_at + EDGE, light)]
+    if blip:
+        points += [(blip_at, light), (blip_at + EDGE, light + 50e-6),
+                   (blip_at + 0.5e-6, light + 50e-6), (blip_at + 0.5e-6 + EDGE, light)]
+    iload = pwl(t, points + [(t[-1], light)])
+
+    # Ring after the blip, steadily or dying away
+    envelope = np.where(t > blip_at, 1.0, 0.0)
+    if decay is not None:
+        envelope *= np.exp(-np.clip(t - blip_at, 0, None) / decay)
+    ring = ring_pp_mv * 1e-3 / 2 * envelope * np.sin(2 * math.pi * 0.8e6 * t)
+    vout = level + bump(t, blip_at, -0.02) + ring
+    write_table(folder / "load_blip.dat", "time", t, {"vout": vout, "iload": iload})
+
+
+@pytest.mark.parametrize("release", [False, True])
+@pytest.mark.parametrize("ring_pp_mv", [0.4, 21.0])
+def test_load_blip_ringing_over_the_last_10_us(tmp_path, release, ring_pp_mv):
+    write_load_blip(tmp_path, ring_pp_mv, release=release)
+    figures = load_blip.measure(str(tmp_path))
+    print(f"release {release}, ringing {ring_pp_mv} mV: {figures}")
+    assert figures["ring_pp_mv"] == pytest.approx(ring_pp_mv, rel=1e-3)
+
+
+def test_load_blip_on_an_uneven_grid(tmp_path):
+    write_load_blip(tmp_path, 3.0, release=True, uneven=True)
+    figures = load_blip.measure(str(tmp_path))
+    print(figures)
+    assert figures["ring_pp_mv"] == pytest.approx(3.0, rel=0.02)
+
+
+def test_load_blip_ringing_that_dies_away_reads_low(tmp_path):
+    write_load_blip(tmp_path, 20.0, decay=3e-6)
+    figures = load_blip.measure(str(tmp_path))
+    print(figures)
+    assert figures["ring_pp_mv"] < 0.01
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"level": 1.036}, "vout averages 1.0360 V over the last 10 us"),
+    ({"level": 0.90}, "not regulating"),
+    ({"blip_at": 52e-6}, "iload still moves"),
+    ({"blip": False}, "run has no blip"),
+])
+def test_load_blip_rejects_a_run_it_cannot_measure(tmp_path, change, message):
+    write_load_blip(tmp_path, 0.4, **change)
+    with pytest.raises(MeasureError, match=message):
+        load_blip.measure(str(tmp_path))
+
+
+def test_load_blip_needs_its_file_and_vectors(tmp_path):
+    with pytest.raises(MeasureError, match="load_blip.dat not found"):
+        load_blip.measure(str(tmp_path))
+    t = np.linspace(0, 60e-6, 6001)
+    write_table(tmp_path / "load_blip.dat", "time", t, {"vout": 0.95 + 0 * t})
+    with pytest.raises(MeasureError, match="no vector iload"):
+        load_blip.measure(str(tmp_path))
 
 
 # Mode toggle
@@ -294,12 +458,15 @@ def test_mismatch_error_is_signed(tmp_path, level, error_mv):
 def write_iq(folder, level, ripple_pp=0.5e-3):
     t, vout = steady_run(level, ripple_pp=ripple_pp)
     ivdd = np.where(t < 20e-6, 1e-3, 123.4e-6)
-    write_table(folder / "iq.dat", "time", t, {"ivdd": ivdd, "vout": vout})
+    iidle = np.where(t < 20e-6, 0.3e-3, 1.5e-6)
+    write_table(folder / "iq.dat", "time", t, {"ivdd": ivdd, "vout": vout, "iidle": iidle})
 
 
 def test_iq_reads_the_last_half_in_microamperes(tmp_path):
     write_iq(tmp_path, 0.95)
-    assert iq.measure(str(tmp_path))["iq_ua"] == pytest.approx(123.4, rel=1e-6)
+    figures = iq.measure(str(tmp_path))
+    assert figures["iq_ua"] == pytest.approx(123.4, rel=1e-6)
+    assert figures["idle_load_ua"] == pytest.approx(1.5, rel=1e-6)
 
 
 @pytest.mark.parametrize("level, ripple_pp, message", [

@@ -14,7 +14,8 @@ from measure.waveforms import (MeasureError, crossings, mean, peak_to_peak, read
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
-BENCHES = ["psr", "loop", "load_step", "mode_toggle", "startup", "regulation", "mismatch", "iq"]
+BENCHES = ["psr", "loop", "load_step", "load_release", "load_blip", "mode_toggle", "startup",
+           "regulation", "mismatch", "iq"]
 
 
 def run_bench(bench, folder):

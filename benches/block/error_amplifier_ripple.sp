@@ -18,8 +18,8 @@ ven en_source vss {vdd}
 ren en_source en 1k
 
 * Amplifier between its bias reference and the pass device
-xbias vdd vss en mode ibn ibc ibp en_buf en_bar mode_buf mode_bar bias_reference
-xdut vdd vss vref fb gate gate vssr ibn ibc ibp en_buf en_bar mode_bar error_amplifier
+xbias vdd vss en mode ibn ibc ibp ith ikick en_buf en_bar mode_buf mode_bar bias_reference
+xdut vdd vss vref fb gate gate cascode vdd vssr ibn ibc ibp vdd vss en_buf en_bar mode_bar error_amplifier
 xpass vssr gate vss pass_device
 xcout vssr vdd output_capacitor
 * Load with a resistor, not a current sink

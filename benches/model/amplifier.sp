@@ -19,8 +19,8 @@ ven en_source vss {vdd}
 ren en_source en 1k
 
 * Amplifier with its bias reference
-xbias vdd vss en mode ibn ibc ibp en_buf en_bar mode_buf mode_bar bias_reference
-xdut vdd vss vref fb gate gate vssr ibn ibc ibp en_buf en_bar mode_bar error_amplifier
+xbias vdd vss en mode ibn ibc ibp ith ikick en_buf en_bar mode_buf mode_bar bias_reference
+xdut vdd vss vref fb gate gate cascode vdd vssr ibn ibc ibp vdd vss en_buf en_bar mode_bar error_amplifier
 
 * Hold the operating point through the pass device at DC only
 * 1 GH passes the gate voltage at DC and isolates the pass gate above 1 Hz, so

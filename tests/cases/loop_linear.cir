@@ -24,14 +24,14 @@ ccopy cref 0 100p
 .control
 set wr_singlescale
 set wr_vecnames
-ac dec 50 1 10g
+ac dec 20 1 10g
 let vx = v(gate)
 let ip = i(vprobe)
 let icap = i(vcap)
 wrdata loop_v.dat vx ip icap
 alter vprobe acmag = 0
 alter iinj acmag = 1
-ac dec 50 1 10g
+ac dec 20 1 10g
 let vx = v(gate)
 let ip = i(vprobe)
 wrdata loop_i.dat vx ip
