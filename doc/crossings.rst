@@ -68,6 +68,8 @@ Each figure is the worst over the row's loads and modes at that crossing,
 from the runs of 2026-12-24 on the circuit of commit 5d82b5c (the capacitance
 column on commit ff415e5, whose capacitor is the same). PSR columns are fast
 mode except the eco column, and the phase margin is taken at 0.5 and 10 mA.
+These runs predate the idle load and the switched Cc, and the crossings were
+not run again on the circuit that has them.
 
 .. list-table::
    :header-rows: 1

@@ -18,7 +18,7 @@ from measure.waveforms import MeasureError, read_table, read_values  # noqa: E40
 
 DOC = os.path.join(ROOT, "doc")
 SIGNOFF = os.path.join(ROOT, "signoff")
-CONFIGS = ["regulator", "error_amplifier", "pass_device", "output_capacitor"]
+CONFIGS = ["regulator", "error_amplifier", "pass_device", "output_capacitor", "idle_load"]
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 LOADS = {"full": "10 mA", "light": "0.5 mA"}
 MODES = {"fast": "fast", "eco": "eco"}
@@ -87,7 +87,7 @@ def source(config, name):
         return "drawn layout"
     if config != "regulator":
         return "extracted layout"
-    return "transistors: amplifier, pass device and capacitor extracted, bias schematic"
+    return "transistors: amplifier, pass device, capacitor and idle load extracted, bias schematic"
 
 
 ITEM = re.compile(r"(?P<value>[-+0-9.e]+)(?: (?P<unit>[^\s(]+))? \((?P<limit>[^)]*)\) "

@@ -33,11 +33,26 @@ Block diagram
            │              │ (+) ◄── SENSE ──────┼───────┴── VSSR ┴────────┘
      VSS ──┴──────────────┴─────────────────────┴── source and body of the pass device
 
+     idle_load: VDD into VSSR while the load is light, LIGHT to the amplifier's
+     switched Cc, ICLAMP and KICK to its stage 1 clamp
+
 Stage 1 of the error amplifier is referred to VDD, and stage 2 drives the pass
 gate from a replica of one pass-device unit, whose drain a cascode holds just
 below VSSR. A VSS step therefore moves the pass device's gate by
 1 + 1/(gm ro) times the step, which cancels the current that its output
 resistance would let through, and the loop removes what is left.
+
+The idle load keeps the pass device conducting when the domain idles. A
+cascoded copy of one pass-device finger senses the pass current against a
+threshold from the bias reference (0.4 mA in fast mode, 0.2 mA in eco mode).
+Below it, a PMOS from VDD sources the shortfall, three times over, into VSSR
+through a 36 kHz filter, so with no load the pass device carries about 0.3 mA
+in fast mode and 0.17 mA in eco mode, and above about 0.4 mA the idle load is
+off. While it conducts, its LIGHT flag switches two more Cc units into the lag
+network, which halves the lag zero where the unity-gain frequency falls toward
+it. After a release from a heavy load, a comparator arms a clamp that holds
+stage 1 at the edge of stage 2, and the clamp's current turns the idle load
+on at once, so the loop picks up again as soon as VSSR is back.
 
 Pins
 ----
@@ -90,7 +105,8 @@ Operating conditions
    * - supply VDD - VSS
      - 1.15 to 1.32 V
    * - load current from VDD to VSSR
-     - 0.5 to 10 mA
+     - 0 to 10 mA (the specification's rows from 0.5 mA, the project's rows
+       below)
    * - temperature
      - -20 to 100 C
    * - reference
@@ -223,12 +239,12 @@ Layout
 ------
 
 The error amplifier and the pass device are drawn from the kit's PCells by
-layout/draw.py, and the output capacitor, 5 rows of 6 cap_cmim units of
-69 um, by layout/output_capacitor.py. Their areas are the rows
-area_error_amplifier, area_pass_device and area_output_capacitor above. The
-bias reference is not drawn.
+layout/draw.py, the idle load by layout/idle_load.py, and the output
+capacitor, 5 rows of 6 cap_cmim units of 69 um, by layout/output_capacitor.py.
+Their areas are the rows area_error_amplifier, area_pass_device and
+area_output_capacitor above. The bias reference is not drawn.
 
-The IP holds 153,433 um2 of MIM, under the 174,800 um2 that the kit's DRC
+The IP holds 167,300 um2 of MIM, under the 174,800 um2 that the kit's DRC
 allows in one GDS with the recommended rules (MIM.gR):
 
 .. list-table::
@@ -240,18 +256,23 @@ allows in one GDS with the recommended rules (MIM.gR):
    * - output capacitor, 30 units of 69 by 69 um
      - output_capacitor
      - 142,830 um2
-   * - Cc, 2 units of 63 by 63 um
+   * - Cc, 2 units of 63 by 63 um and 2 switched units
      - error_amplifier
-     - 7,938 um2
+     - 15,876 um2
+   * - idle load filter, 2 halves of 77 by 38.5 um
+     - idle_load
+     - 5,929 um2
    * - IBN and IBC hold capacitors, 2 units of 36.5 by 36.5 um
      - bias_reference
      - 2,665 um2
 
-A chip that carries the IP therefore keeps 21,367 um2 of MIM for itself.
+A chip that carries the IP therefore keeps 7,500 um2 of MIM for itself.
 
 .. image:: error_amplifier.png
 
 .. image:: pass_device.png
+
+.. image:: idle_load.png
 
 .. image:: output_capacitor.png
 
@@ -265,7 +286,9 @@ and the logic's planted fault, so the regulator's sign-off ends SIGNOFF OPEN.
 Every other row of the specification is met in the run named in the tables.
 The bias reference is not drawn, so its wiring is estimated, not extracted.
 
-Below the specified load range the phase margin falls: the stretch rows at
-0.1 and 0.3 mA are missed (23.3 and 40.3 degrees at worst), and a run of the
-loop bench at 0.4 mA on the same circuit read 45.1 degrees at worst (ff_hot,
-fast mode). Keep at least 0.4 mA of load on the domain.
+The load returning 0.2 us after a release from 10 mA misses 200 mV at the
+slow corners and at ff_hot with VDD at 1.15 V, and the step from 10 uA to
+10 mA misses it at ff_hot with VDD at 1.15 V (rows load_release,
+load_release_low_supply and load_step_from_idle_low_supply, in
+signoff/pending with their figures). Holds of 0.5 and 2 us meet it at every
+corner.

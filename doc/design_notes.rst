@@ -910,6 +910,126 @@ returned to VSS. The figures above come from the psr and model benches on the
 schematic of commit 09a4930 (the model with the fit of commit fe800e4), with
 each change made by hand in a working copy.
 
+Unstable below 0.3 mA
+---------------------
+
+With the ro path cancelled, VSSR integrates gm_pass into C_out, so f_u falls
+with the load while the lag zero stays at about 3.8 MHz in fast mode. At
+10 uA the loop read -16.1 degrees at tt in fast mode and 0.9 degrees in eco
+mode, and at 0.1 mA 33.4 degrees (loop bench, schematic). At ff_hot and 10 uA
+the pass device's leakage exceeded the load and VDD - VSSR rose to 1.036 V.
+Raising Rz by half read 40.4 degrees at 0.15 mA at ff_hot, because f_u rises
+with Rz toward the gate pole. Doubling Cc read 46.2 degrees there and 53.9
+degrees at 0.25 mA, but it cost 5 dB of PSR at 1 MHz at 0.5 and 10 mA (psr
+bench, ff_hot) and 1.4 dB at 10 MHz, which left psr_10mhz_fast_cancelled with
+0.7 dB of margin. The fix has two parts. An idle load from VDD into VSSR holds
+the pass current near 0.3 mA in fast mode and 0.17 mA in eco mode from no load
+up to about 0.4 mA, and is off above it. Its LIGHT flag switches two more Cc
+units in while it conducts, so that Cc doubles only at light load and the
+heavier loads keep their rejection.
+
+Idle load control too fast
+--------------------------
+
+The first idle load filtered its control only at the degenerated mirror diode.
+Its crossover, the threshold gain times the diode's pole, came to about
+2.9 MHz, next to f_u in eco mode, and the margin with no load fell to 43.9
+degrees at tt in eco mode (loop bench, schematic). The mirror now drives the
+load's gate through 500 kohm into 8.8 pF (a 36 kHz pole), and with no load the
+margin is 67.3 degrees there. Holding the load's gate still at AC moves the
+margin by at most 1.3 degrees at no load, 0.1, 0.3 and 0.45 mA at all five
+corners in both modes (scratch copy of the loop bench with the filter
+capacitor replaced by 1 F, schematic).
+
+Idle load left on at heavy load
+-------------------------------
+
+A 10 um clamp held the sense node 90 mV above VSSR at ff_hot, where the mirror
+diode still conducts, and the idle load carried 52 uA at 0.5 mA and 13 uA at
+10 mA in fast mode (operating point of the loop bench, schematic). The clamp
+is now a weak 0.3/2 um device that sits lower, and the idle load carries 4 uA
+at 0.5 mA at ff_hot and 0.5 uA at tt. The LIGHT flag is then high at 0.5 mA
+at every corner.
+
+Switched Cc left half on at ff_hot
+----------------------------------
+
+The first Cc switch took its gate straight from the idle load's gate. At
+ff_hot that gate sits only about 0.25 V below VDD even when the idle load is
+off, so the switch still conducted, and PSR at 1 MHz in fast mode read
+-32.2 dB at 0.5 mA and -37.7 dB at 10 mA against -37.0 and -41.5 dB without it
+(psr bench, schematic). The switch now takes the LIGHT flag, a comparator on
+the idle load's mirror diode with a weak pull-up to VDD, which sits at VDD
+whenever the idle load carries less than about 10 uA. At ss_cold the leaky
+gate had left PSR unchanged. With the flag, the CI run of commit 01ae391 reads
+-40.6 dB at 10 mA and -36.3 dB at 0.5 mA at ff_hot (extracted core), against
+-41.3 and -36.8 dB in the previous release.
+
+Filter capacitor over the largest MIM
+-------------------------------------
+
+The idle load's 8.8 pF filter capacitor was one 77 by 77 um cap_cmim, but the
+kit's DRC allows at most 75 by 75 um for one MIM (MIM.g). It is drawn as two
+halves of 77 by 38.5 um in parallel, which LVS matches to the schematic's
+single capacitor, with the same 5,929 um2 of MIM.
+
+Load returning after a release
+------------------------------
+
+After a release from 10 mA to 10 uA, VDD - VSSR rises by 100 to 190 mV and
+stage 1 winds up to VDD. If the load returns within 0.5 us, the pass gate has
+to climb from cut-off through a saturated stage 1. Three attempts were made,
+each run on the schematic at the five corners with holds of 0.2, 0.5 and 2 us
+(scratch copy of the load release deck, fast mode):
+
+#. The idle load alone, with a PMOS diode that let the mirror pull its filter
+   down fast. The diode needs a threshold of headroom that the slow corners
+   lack, so the idle load came on slowly there, and the return peaked at
+   -367 to -776 mV.
+#. A kick comparator on the mirror diode against IKICK (half of ITH), and a
+   clamp that holds stage 1 where stage 2 carries about 1 uA, always armed
+   from a bias unit. The peaks fell to 100 to 238 mV, but the clamp's leakage
+   at the no-load operating point cut the DC loop gain from 56 to 34 dB, and
+   VDD - VSSR moved by 6 mV.
+#. The clamp armed only while the kick comparator fires, its current turning
+   the idle load on (KICK), and the extra Cc held out while the clamp is armed.
+   Every hold of 0.5 and 2 us is within 200 mV, and so is the hold of 0.2 us
+   at tt, ff_cold and ff_hot, but it reads -321 mV at ss_cold and -228 mV at
+   ss_hot. A wider clamp reference (a lower stage 2 current at the clamp)
+   moved the miss to ss_cold at -435 mV, and a narrower one raised the
+   release peak at ff_hot to 294 mV.
+
+The third attempt is the circuit. In the CI run of commit 4a5dbda, with the
+core extracted, the hold of 0.2 us reads 467 mV at ss_cold and 254 mV at
+ff_hot with VDD at 1.15 V, and every hold of 0.5 and 2 us is within 200 mV. At the slow corners the pass gate still has
+to climb about 0.2 V through stage 1 when the load returns 0.2 us after a
+release, and load_release stays open in signoff/pending with the sign-off's
+figures.
+
+Load step from idle at the lowest supply
+----------------------------------------
+
+From 10 uA the loop starts at the idle load's unity-gain frequency and with
+Cc doubled, so a step to 10 mA reads 222.9 mV at ff_hot with VDD at 1.15 V
+and 185.9 mV at 1.32 V (CI run of commit 4a5dbda). About 4 mV of it is the
+offset between the idle level and the level at 10 mA, from the loop gain of
+48 dB with no load. The dip is over within about 20 ns. Three attempts were
+run on the schematic at ff_hot and 1.15 V (scratch copy of the load step deck
+from 10 uA):
+
+#. A Cc switch of 1 um in place of 10 um, whose resistance lets stage 1 move
+   ahead of the extra Cc, read 198 mV, but it took 3 to 4 degrees from the
+   no-load margin at ff_hot and ff_cold, where the mismatch row has 2.4
+   degrees to spare.
+#. A fast-mode threshold of 0.6 mA in place of 0.4 mA, for a larger idle
+   current, read 180 mV, but the idle load then still carries 111 uA at
+   0.5 mA and iq_fast reads 451 uA at tt, over its 400 uA.
+#. A LIGHT flag four times as strong, so that the extra Cc drops out sooner
+   as the pass current rises, read 221 mV: the flag is not on the path of a
+   20 ns dip.
+
+None is kept, and the row stays open.
+
 Open observations
 -----------------
 

@@ -3,12 +3,16 @@ Design review
 
 The plan of the regulator was reviewed before the first circuit was drawn,
 a second review of the plan followed, the first circuit was reviewed before
-layout (rows R3), and the plan of the second release was reviewed before its
-work began (rows R4). This table keeps every finding in the project's own
+layout (rows R3), the plan of the second release was reviewed before its
+work began (rows R4), the cancelled design was reviewed as it landed (rows R5),
+and the plan for the load range from no load was reviewed before its work
+began (rows R6). This table keeps every finding in the project's own
 terms: the case that fails, how serious it is, what was done, and which run
 shows it. "Passes now" refers to the whole sign-off run of the CI recorded in
 the README (error amplifier, pass device and output capacitor extracted from
-their layouts, bias reference as a schematic), unless the row says otherwise.
+their layouts, idle load extracted from its layout, bias reference as a
+schematic), unless the row says otherwise. For the rows R5 and R6 that run is the CI run
+of commit 01ae391.
 The findings R4-3 and R4-4 concern the output trim, which is not built yet.
 
 .. list-table::
@@ -224,7 +228,8 @@ The findings R4-3 and R4-4 concern the output trim, which is not built yet.
        rules allows 174,800 um2 in one GDS (MIM.gR).
      - blocking
      - The output capacitor is 30 units (142,830 um2, 214 pF at tt), drawn by
-       layout/output_capacitor.py, and the IP holds 153,433 um2 of MIM in all.
+       layout/output_capacitor.py, and the IP held 153,433 um2 of MIM in all; with
+       the switched Cc and the idle load's filter it now holds 167,300 um2.
        The loop was re-closed for it (stage 2 PMOS 25 um, Rz 3.5 kohm in fast
        mode), and the replica in stage 2 cancels the pass device's ro path,
        which carries the rejection that the smaller loop gain gives up.
@@ -253,4 +258,99 @@ The findings R4-3 and R4-4 concern the output trim, which is not built yet.
        start-up overshoot that moved 1.3 mV toward the converged value
        (doc/design_notes.rst, "Time steps of the transient benches").
      - the README's CI times.
+     - yes
+   * - R5-1
+     - The loop bench does not check that its operating point regulates, while
+       some of its points come from ngspice's transient fallback.
+     - moderate
+     - The loop bench prints VDD - VSSR at its operating point into
+       loop_op.txt, and measure/loop.py fails outside 0.935 to 0.965 V.
+     - tests/test_measure_ac.py (test_loop_off_regulation_fails at 1.0361 and
+       0.9200 V, test_loop_without_operating_point_fails); every loop row of
+       the sign-off.
+     - yes
+   * - R5-2
+     - The load step is not run at fast silicon with the lowest supply.
+     - moderate
+     - Row load_step_low_supply (0.5 to 10 mA, ff_cold and ff_hot at 1.15 V,
+       at most 200 mV), and load_step_from_idle_low_supply for the step from
+       10 uA.
+     - rows load_step_low_supply and load_step_from_idle_low_supply.
+     - load_step_low_supply yes; load_step_from_idle_low_supply no, listed in
+       signoff/pending
+   * - R5-3
+     - The phase margin is not run over mismatch, and its margin at 0.5 mA is
+       the thinnest binding margin.
+     - moderate
+     - Row phase_margin_mismatch: 0.5 mA, fast mode, 30 fixed-seed samples at
+       ff_hot, at least 45 degrees.
+     - row phase_margin_mismatch.
+     - yes
+   * - R5-4
+     - With no load the loop cuts the pass device off and the domain sees the
+       whole supply.
+     - serious
+     - The idle load (circuit/idle_load.spice) sources about 0.3 mA in fast
+       mode and 0.17 mA in eco mode into VSSR with no load, and fades out by
+       about 0.4 mA.
+     - rows regulation_no_load (no load and 10 uA, both modes) and
+       supply_current_no_load (reported).
+     - yes
+   * - R5-5
+     - Below about 0.1 mA the loop is unstable and a load domain that idles
+       there oscillates.
+     - serious
+     - The idle load holds the pass current, and its LIGHT flag doubles Cc
+       while it conducts. After a release, a comparator on the idle load arms
+       a clamp that holds stage 1 at the edge of stage 2, and the clamp's
+       current turns the idle load on.
+     - rows phase_margin_idle (no load, 10 uA, 0.45 mA), phase_margin_light_load
+       (0.1 mA), phase_margin_minimum_load (0.3 mA), load_blip_ring,
+       load_step_from_idle and load_release; fault idle_filter_bypassed.
+     - yes, except load_release at a hold of 0.2 us and the step from 10 uA
+       at ff_hot with VDD at 1.15 V, listed in signoff/pending
+   * - R6-1
+     - A built-in load that fades out by 0.5 mA cannot also hold 0.4 mA of pass
+       current at no load, and a bare sense copy reads 1.45 to 1.66 times its
+       ratio.
+     - serious
+     - The sense copy (one pass finger, 1/300) is cascoded from the replica's
+       cascode bias. With Cc doubled at light load, the loop holds 45 degrees
+       down to about 0.15 mA of pass current, so the idle load aims at 0.3 mA
+       (fast) and 0.17 mA (eco) and is off at 0.5 mA.
+     - rows phase_margin_idle and phase_margin_no_load_mismatch (30 samples,
+       ff_hot, fast); row idle_load_current at every corner.
+     - yes
+   * - R6-2
+     - A control a decade below f_u is not slow enough, because its own gain
+       counts too.
+     - serious
+     - The idle load's gate follows its mirror through 500 kohm into 8.8 pF,
+       a 36 kHz pole, with a threshold gain of 3. The sense stays on
+       GATE_SENSE, so the loop probe sees the control's path.
+     - rows phase_margin_idle, phase_margin_light_load and
+       phase_margin_minimum_load. A scratch copy of the loop bench with the
+       filter capacitor replaced by 1 F, on the schematic at five corners,
+       both modes, no load, 0.1, 0.3 and 0.45 mA, moved the margin by at most
+       1.3 degrees (doc/design_notes.rst, "Idle load control too fast").
+     - yes
+   * - R6-3
+     - A load that leaves finds the built-in load wound off.
+     - serious
+     - The sense node is clamped near VSSR, just off conduction. A kick
+       comparator against IKICK arms the stage 1 clamp after a release, and
+       the clamp's current pulls the filter down at once, so the idle load
+       turns on fast and off slowly through its filter.
+     - rows load_release (holds of 0.2, 0.5 and 2 us), load_release_low_supply
+       and load_blip_ring (a blip 0.2 us after a release).
+     - load_blip_ring yes; load_release no at a hold of 0.2 us at the slow
+       corners and at ff_hot at 1.15 V, listed in signoff/pending
+   * - R6-4
+     - The work order's budgets do not close.
+     - minor
+     - The control is budgeted at 4 uA at 0.5 mA. At tt it adds 1.9 uA to
+       iq_fast and 1.5 uA to iq_eco (schematic, iq bench against the circuit of
+       commit 0fa4f0d). The supply current with no load is reported at every
+       corner.
+     - rows iq_fast, iq_eco, supply_current_no_load and idle_load_current.
      - yes

@@ -9,8 +9,10 @@ the pass gate from a replica of one pass-device unit. A cascode holds the
 replica's drain just below VSSR, so the gate follows a ripple on VSS with a
 gain of 1 + 1/(gm ro) and the pass device's own output conductance is
 cancelled. MODE selects fast bias, for rejection at 1 MHz, or eco bias, for
-low quiescent current. The circuit uses sg13_lv MOS, cap_cmim and rppd only
-and needs no off-chip capacitor.
+low quiescent current. An idle load from VDD into VSSR keeps the pass device
+conducting when the domain idles, so the loop stays stable and regulating from
+no load to 10 mA, and it turns off by about 0.4 mA. The circuit uses sg13_lv
+MOS, cap_cmim and rppd only and needs no off-chip capacitor.
 
 ```
   VDD ──┬──────────────┬─────────────────────┬────────────────┬──── load domain
@@ -26,18 +28,23 @@ and needs no off-chip capacitor.
   VREF ─┼──────────────► (-)         gate ───┼──► pass_device │        │
         │              │ (+) ◄── SENSE ──────┼───────┴── VSSR ┴────────┘
   VSS ──┴──────────────┴─────────────────────┴── source and body of the pass device
+
+  idle_load: VDD into VSSR, about 0.3 mA (fast) or 0.17 mA (eco) below about
+  0.4 mA of load, set by a cascoded copy of the pass current; its LIGHT flag
+  doubles Cc while it conducts, and its kick arms a stage 1 clamp after a release
 ```
 
 ## Results
 
 The figures below come from the whole sign-off run of this release's CI on a
-clean clone (`.ci/run` on commit c9dfe49, 2026-12-24), read from its
-report.json files and its run folders. pass_device, error_amplifier and
-output_capacitor end SIGNOFF PASS. The regulator ends SIGNOFF OPEN, because
-the five locked rows of the output trim's logic stand in signoff/pending;
-every other row is met. The datasheet, [doc/datasheet.rst](doc/datasheet.rst),
-gives the same run's results with the PSR curves, the waveforms and the
-currents. The error amplifier, the pass device and the output capacitor are
+clean clone (`.ci/run` on commit 01ae391, 2026-12-24), read from its
+report.json files and its run folders. pass_device, error_amplifier,
+output_capacitor and idle_load end SIGNOFF PASS. The regulator ends SIGNOFF
+OPEN: the five locked rows of the output trim's logic and three of the
+project's own transient rows stand in signoff/pending, and every other row is
+met. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the same
+run's results with the PSR curves, the waveforms and the currents. The error
+amplifier, the pass device, the output capacitor and the idle load are
 simulated from the netlists extracted from their drawn layouts (capacitance
 only). The bias reference is not drawn and is simulated as a schematic, so
 the sign-off prints every regulator row as "met on the schematic". Each figure
@@ -47,60 +54,94 @@ model, fitted at each corner from the same run's netlists.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| psr_1mhz_fast | at most -26 dB | -41.34 dB | ff_hot, 10 mA, fast |
-| psr_100khz_eco | at most -20 dB | -41.93 dB | ff_hot, 0.5 mA, eco |
-| psr_dc | at most -40 dB | -51.59 dB | ff_hot, 0.5 mA, fast |
-| psr_1mhz_fast_stretch | at most -35 dB | -41.34 dB, met (stretch) | ff_hot, 10 mA, fast |
-| phase_margin | at least 45 deg | 48.23 deg | ff_hot, 0.5 mA, fast |
-| cout_ugb | at least 7.6 mF/s | 12.13 mF/s | ff_hot, 10 mA, fast |
-| load_step | at most 200 mV | 144.9 mV | ff_hot |
-| mode_toggle | at most 5 us | 0.053 us | ss_hot, 5 mA |
-| startup | at most 20 us | 5.82 us | ss_cold, 10 mA, eco |
-| regulation_typical | 0.945 to 0.955 V | 0.9490 to 0.9512 V | tt |
-| regulation | 0.935 to 0.965 V | 0.9484 to 0.9530 V | ff_hot, 0.5 mA, fast |
-| mismatch_3sigma | within 25 mV | -5.83 mV | ss_hot, 5 mA, eco, 30 samples |
-| iq_fast | at most 400 uA | 332.9 uA | tt, 0.5 mA |
-| iq_eco | at most 60 uA | 51.8 uA | tt, 0.5 mA |
-| model_agreement (model) | within 3 dB | +0.19 dB (model -48.84, transistors -49.03 dB) | ss_hot, 10 mA, fast |
-| psr_1mhz_fast_cancelled (own) | at most -33 dB | -41.34 dB | ff_hot, 10 mA, fast |
-| psr_1mhz_fast_light (own) | at most -26 dB | -36.83 dB | ff_hot, 0.5 mA, fast |
-| psr_10mhz_fast (own) | at most -18 dB | -23.70 dB | ff_hot, 10 mA, fast |
-| psr_10mhz_fast_cancelled (own) | at most -22 dB | -23.70 dB | ff_hot, 10 mA, fast |
-| psr_10mhz_fast_low_supply (own) | at most -18 dB | -29.14 dB | ff_hot at 1.15 V |
-| phase_margin_low_supply (own) | at least 45 deg | 51.16 deg | ff_cold at 1.15 V, 0.5 mA, fast |
-| bias_startup (own) | at most 10 us | 4.97 us | ss_cold, eco, 2 us ramp |
-| model_psr_1mhz (own, model) | at most -26 dB | -41.29 dB | ff_hot, 10 mA, fast |
-| model_psr_1mhz_cancelled (own, model) | at most -33 dB | -41.29 dB | ff_hot, 10 mA, fast |
-| phase_margin_light_load (own, stretch) | at least 45 deg at 0.1 mA | 23.28 deg, missed | ff_cold, 0.1 mA, fast |
-| phase_margin_minimum_load (own, stretch) | at least 45 deg at 0.3 mA | 40.33 deg, missed | ff_hot, 0.3 mA, fast |
+| psr_1mhz_fast | at most -26 dB | -40.6 dB | ff_hot, 10 mA, fast |
+| psr_100khz_eco | at most -20 dB | -41.24 dB | ff_hot, 0.5 mA, eco |
+| psr_dc | at most -40 dB | -51.46 dB | ff_hot, 0.5 mA, fast |
+| psr_1mhz_fast_stretch | at most -35 dB | -40.6 dB | ff_hot, 10 mA, fast |
+| phase_margin | at least 45 deg | 46.82 deg | ff_cold, 0.5 mA, fast |
+| cout_ugb | at least 7.6 mF/s | 11.92 mF/s | ff_hot, 10 mA, fast |
+| load_step | at most 200 mV | 149.7 mV | ff_hot, fast |
+| mode_toggle | at most 5 us | 0.05401 us | ss_hot, 5 mA |
+| startup | at most 20 us | 5.937 us | ss_cold, 10 mA, eco |
+| regulation_typical | 0.945 to 0.955 V | 0.9512 V | tt, 0.5 mA, fast |
+| regulation | 0.935 to 0.965 V | 0.953 V | ff_hot, 0.5 mA, fast |
+| mismatch_3sigma | -25 to 25 mV | -6.91 mV | ff_hot, 5 mA, eco, 3sigma of 30 samples |
+| iq_fast | at most 400 uA | 334.9 uA | tt, 0.5 mA, fast |
+| iq_eco | at most 60 uA | 53.36 uA | tt, 0.5 mA, eco |
+| model_agreement | -3 to 3 dB | 0.1699 dB | ss_hot |
+| psr_10mhz_fast (own) | at most -18 dB | -22.72 dB | ff_hot, 10 mA, fast |
+| bias_startup (own) | at most 10 us | 5.133 us | ss_cold, eco ramp=2e-06 |
+| ground_current (own, stretch) | reported | 748.3 uA | ss_cold, 10 mA, fast |
+| psr_10mhz_fast_cancelled (own) | at most -22 dB | -22.72 dB | ff_hot, 10 mA, fast |
+| psr_10mhz_fast_low_supply (own) | at most -18 dB | -27.15 dB | ff_hot, 10 mA, fast, 1.15 V |
+| phase_margin_low_supply (own) | at least 45 deg | 48.53 deg | ff_cold, 0.5 mA, fast, 1.15 V |
+| model_psr_1mhz (own) | at most -26 dB | -40.55 dB | ff_hot |
+| psr_1mhz_fast_cancelled (own) | at most -33 dB | -40.6 dB | ff_hot, 10 mA, fast |
+| model_psr_1mhz_cancelled (own) | at most -33 dB | -40.55 dB | ff_hot |
+| psr_1mhz_fast_light (own) | at most -26 dB | -36.26 dB | ff_hot, 0.5 mA, fast |
+| replica_vds (own, stretch) | reported | 287.3 mV | ff_hot, 10 mA, fast |
+| phase_margin_light_load (own) | at least 45 deg | 50.9 deg | ff_cold, 0.1 mA, fast |
+| phase_margin_minimum_load (own) | at least 45 deg | 51.59 deg | ss_cold, 0.3 mA, fast |
+| load_step_from_idle (own) | at most 200 mV | 185.9 mV | ff_hot, from 10 uA, fast |
+| load_step_from_idle_low_supply (own) | at most 200 mV | 222.9 mV, missed | ff_hot, from 10 uA, fast, 1.15 V |
+| load_step_low_supply (own) | at most 200 mV | 164.6 mV | ff_hot, fast, 1.15 V |
+| load_release (own) | at most 200 mV | 467.4 mV, missed | ss_cold, hold 0.2 us, fast |
+| load_release_low_supply (own) | at most 200 mV | 254.1 mV, missed | ff_hot, hold 0.2 us, fast, 1.15 V |
+| load_blip_ring (own) | at most 1 mV | 4.903e-06 mV | ss_cold, fast, after a release |
+| phase_margin_idle (own) | at least 45 deg | 46.26 deg | ff_cold, 0.45 mA, fast |
+| phase_margin_no_load_mismatch (own) | at least 45 deg | 47.39 deg | ff_hot, 0 mA, fast sample 1 |
+| phase_margin_mismatch (own) | at least 45 deg | 45.75 deg | ff_hot, 0.5 mA, fast sample 22 |
+| regulation_no_load (own) | 0.935 to 0.965 V | 0.9538 V | ff_hot, 0 mA, fast |
+| supply_current_no_load (own, stretch) | reported | 650 uA | ss_hot, 0 mA, fast |
+| idle_load_current (own, stretch) | reported | 6.43 uA | ff_hot, 0.5 mA, fast |
 
 The stretch row psr_1mhz_fast_stretch is met at every corner and gates
 nothing. The project's own rows come from the design reviews:
 psr_1mhz_fast_cancelled and psr_10mhz_fast_cancelled hold the level that the
 cancellation gives and catch the compensation and output-capacitor faults,
-psr_1mhz_fast_light guards against over-cancelling at light load, the two
+psr_1mhz_fast_light guards against over-cancelling at light load, the
 low-supply rows hold fast silicon at 1.15 V, the thinnest crossing
 (doc/crossings.rst), and the two model rows hold the model's own PSR at
 1 MHz, which the compensation fault must move.
 
-Below the specified load range the phase margin falls: the rows at 0.1 and
-0.3 mA are stretch rows and are missed. A run of the loop bench at 0.4 mA
-(`signoff sim signoff/regulator.toml loop --at iload=0.0004` at each corner,
-circuit of commit c9dfe49, extracted core) read 45.1 degrees at worst (ff_hot,
-fast mode), so 0.4 mA is the lightest load for which 45 degrees holds. Keep at
-least 0.4 mA of load on the domain.
+The regulator is stable and regulates from no load to 10 mA. With no load the
+idle load carries the pass current, VDD - VSSR lies between 0.9498 and
+0.9538 V, and the phase margin is at least 50.4 degrees in fast mode and
+57.2 degrees in eco mode; over 30 mismatch samples at ff_hot in fast mode it is
+47.4 degrees at worst. The thinnest light-load margin is 46.3 degrees at
+0.45 mA, ff_cold, fast mode, where the idle load hands over to the load. The
+supply current with no load, the idle load included, is 606 to 650 uA in
+fast mode and 198 to 234 uA in eco mode over the five corners, and at 0.5 mA
+the idle load draws 0.2 to 6.4 uA (6.4 uA at ff_hot in fast mode). At tt it
+adds 1.9 uA to iq_fast and 1.5 uA to iq_eco against the circuit without it.
+
+Three of the project's transient rows are missed and stand in
+signoff/pending: a load that returns 0.2 us after a release from 10 mA to
+10 uA (load_release, 467.4 mV at ss_cold; load_release_low_supply, 254.1 mV
+at ff_hot and 1.15 V), and the step from 10 uA to 10 mA at ff_hot and 1.15 V
+(load_step_from_idle_low_supply, 222.9 mV). Holds of 0.5 and 2 us and the step
+from 10 uA at every other corner stay within 200 mV. The attempts are in
+[doc/design_notes.rst](doc/design_notes.rst).
+
+The binding rows keep their limits, but the idle load, the switched Cc and
+the stage 1 clamp cost some margin against the previous release (CI run on
+commit c9dfe49): phase_margin falls from 48.23 to 46.82 degrees, psr_1mhz_fast
+from -41.34 to -40.60 dB, psr_10mhz_fast from -23.70 to -22.72 dB (0.72 dB
+inside psr_10mhz_fast_cancelled), and psr_1mhz_fast_light from -36.83 to
+-36.26 dB. The extracted amplifier carries the parasitics of the floating
+switched Cc and of the clamp on stage 1, which the schematic does not.
 
 The replica's drain-source voltage, reported by the row replica_vds, is
 151.7 mV against the pass device's 201.3 mV at ss_cold and 10 mA, and 287.3
 against 370.7 mV at ff_hot; at 0.5 mA it is 177.6 against 199.5 mV (ss_cold)
-and 205.0 against 367.0 mV (ff_hot), where the cascode runs in triode.
+and 205.5 against 367.0 mV (ff_hot), where the cascode runs in triode.
 
 The drawn blocks have rows of their own, judged on their extracted netlists
 in the same CI run:
 
 | configuration | row | limit | worst |
 |---|---|---|---|
-| error_amplifier | amplifier_stage1_ripple | at most -27 dB | -35.67 dB (ss_hot, fast) |
+| error_amplifier | amplifier_stage1_ripple | at most -27 dB | -34.66 dB (ss_hot, fast) |
 | error_amplifier | amplifier_lu_b | at most 20 um | 6.0 um |
 | error_amplifier | amplifier_wide_metal_spacing | 0 | 0 |
 | pass_device | pass_gain (gm x ro at 10 mA, 0.2 V) | at least 8.2 | 8.45 (ff_hot) |
@@ -108,21 +149,26 @@ in the same CI run:
 | pass_device | pass_wide_metal_spacing | 0 | 0 |
 | output_capacitor | capacitor_error | within 5 % | +0.16 % (ff_cold) |
 | output_capacitor | capacitor_wide_metal_spacing | 0 | 0 |
+| idle_load | idle_load_lu_b | at most 20 um | 6.0 um |
+| idle_load | idle_load_wide_metal_spacing | 0 | 0 |
 
-The three drawn blocks pass the kit's DRC (main and extra rules, with the
+The four drawn blocks pass the kit's DRC (main and extra rules, with the
 recommended rules on) and match their schematics in LVS. The output
 capacitor's row has no LU.b figure, because the array holds no N+ area.
 
 | block | size | area | wiring capacitance |
 |---|---|---|---|
-| error_amplifier | 128.4 x 86.0 um | 11,046 um2 | 277 fF |
+| error_amplifier | 128.4 x 150.8 um | 19,367 um2 | 406 fF |
 | pass_device | 43.8 x 33.9 um | 1,483 um2 | 402 fF |
 | output_capacitor | 424.2 x 375.7 um | 159,363 um2 | 1,455 fF |
+| idle_load | 109.2 x 227.1 um | 24,783 um2 | 498 fF |
 
-The IP holds 153,433 um2 of MIM, under the 174,800 um2 that the kit's DRC
+The IP holds 167,300 um2 of MIM, under the 174,800 um2 that the kit's DRC
 allows in one GDS (MIM.gR): the output capacitor 142,830 um2 (30 units of
-69 um), Cc 7,938 um2 (2 units of 63 um) in the error amplifier, and the IBN and
-IBC hold capacitors 2,665 um2 (2 units of 36.5 um) in the bias reference.
+69 um), Cc 15,876 um2 (2 fixed and 2 switched units of 63 um) in the error
+amplifier, the idle load's filter 5,929 um2 (two halves of 77 by 38.5 um, as
+the kit's largest single MIM is 75 by 75 um), and the IBN and IBC hold
+capacitors 2,665 um2 (2 units of 36.5 um) in the bias reference.
 
 ![error amplifier layout](doc/error_amplifier.png)
 
@@ -130,38 +176,44 @@ IBC hold capacitors 2,665 um2 (2 units of 36.5 um) in the bias reference.
 
 ![output capacitor layout](doc/output_capacitor.png)
 
+![idle load layout](doc/idle_load.png)
+
 Other figures of the same run (extracted core):
 
 | figure | value |
 |---|---|
-| ground current at 10 mA, tt | 719 uA fast, 438 uA eco (742 uA worst, ss_cold fast) |
-| shutdown current (EN low, settled) | 0.10 uA at tt, 0.72 uA at worst (ff_hot) |
-| start-up overshoot of VDD - VSSR | 53.3 mV at worst (ff_hot, 0.5 mA, fast) |
-| peak deviation at a mode change, 5 mA | 19.1 mV at worst (ss_hot) |
-| unity-gain frequency at 10 mA, fast | 54.4 MHz (ss_hot) to 86.6 MHz (ff_cold) |
+| ground current at 10 mA, tt | 726 uA fast, 445 uA eco (748 uA worst, ss_cold fast) |
+| shutdown current (EN low, settled) | 0.11 uA at tt, 0.89 uA at worst (ff_hot) |
+| start-up overshoot of VDD - VSSR | 57.2 mV at worst (ff_hot, 0.5 mA, fast) |
+| peak deviation at a mode change, 5 mA | 18.9 mV at worst (ss_hot) |
+| unity-gain frequency at 10 mA, fast | 53.5 MHz (ss_hot) to 84.7 MHz (ff_cold) |
 
-The model's error against the transistors at 1 MHz lies between +0.04 and
-+0.19 dB over the five corners. At 10 MHz it stays within 1.1 dB (-1.09 dB at
-ss_hot), at 100 kHz in eco mode and at 0.5 mA within 0.2 dB, and at DC in eco
-mode within 0.7 dB (datasheet, model table).
+The model's error against the transistors at 1 MHz lies between +0.05 and
++0.17 dB over the five corners. At 10 MHz it stays within 1.3 dB (-1.24 dB at
+ss_hot), at 100 kHz in eco mode within 0.4 dB, at 0.5 mA within 0.22 dB, and at
+DC in eco mode within 0.2 dB (datasheet, model table). The model has no idle
+load: at 10 mA, where it is fitted, the idle load's PMOS is off, and the block
+draws about 5 uA from VDD for its sense leg (iq bench, tt, schematic).
 
 Planted faults run in every sign-off, each on a patched copy:
 
 | fault | patch | caught by | figure with the fault |
 |---|---|---|---|
-| output_capacitor_to_vss | output capacitor returned to VSS | psr_10mhz_fast_cancelled | -16.04 dB at ss_hot |
-| compensation_cc_transistors | Cc drawn at four times its value | psr_1mhz_fast_cancelled | -30.45 dB at ff_hot |
-| compensation_cc_model | the same patch, model refitted | model_psr_1mhz_cancelled | -30.34 dB at ff_hot |
-| replica_diode | replica's drain tied back to its gate | psr_1mhz_fast_cancelled | -29.50 dB at ss_hot |
+| output_capacitor_to_vss | output capacitor returned to VSS | psr_10mhz_fast_cancelled | -15.56 dB at ss_hot |
+| compensation_cc_transistors | Cc drawn at four times its value | psr_1mhz_fast_cancelled | -30.23 dB at ff_hot |
+| compensation_cc_model | the same patch, model refitted | model_psr_1mhz_cancelled | -30.06 dB at ff_hot |
+| replica_diode | replica's drain tied back to its gate | psr_1mhz_fast_cancelled | -29.27 dB at ss_hot |
+| idle_filter_bypassed | idle load's gate taken ahead of its filter | phase_margin_idle | 22.66 deg at ff_cold, 10 uA, eco (16 of 30 runs below 45) |
 | ties_one_side (pass_device) | substrate ties at one end only | pass_lu_b | 30.7 um |
 
 With the ro path cancelled, neither the capacitor returned to VSS nor four
 times Cc fails the specification's own rows any more (design notes, "Faults
 that the cancellation hides"), so both gate on the project's cancelled rows.
 
-signoff/pending holds the output trim, which is not built: the five locked
+signoff/pending holds the output trim, which is not built (the five locked
 rows of its logic, the trim DAC, the control logic and the logic's planted
-fault. Every other row is built and met.
+fault), and the three transient rows above that are missed. Every other row
+is built and met.
 
 ## Ports of ground_regulator
 
@@ -169,7 +221,7 @@ fault. Every other row is built and met.
 |---|---|---|---|
 | VDD | supply | 1.15 to 1.32 V | clean supply, top of the regulated domain |
 | VSS | supply | 0 V with ripple | noisy ground and substrate |
-| VSSR | output | VDD - 0.95 V | regulated return rail, 0.5 to 10 mA |
+| VSSR | output | VDD - 0.95 V | regulated return rail, no load to 10 mA |
 | SENSE | input | tied to VSSR | Kelvin sense of VSSR at the load, the error amplifier's input |
 | VREF | input | VDD - 0.95 V | reference, drives a PMOS gate |
 | MODE | input | VSS or VDD | high selects fast bias, low selects eco bias |
@@ -217,6 +269,7 @@ While you design, run one bench at one corner, for example:
     signoff sim signoff/regulator.toml model --corner tt
     signoff extract signoff/pass_device.toml pass_device
     signoff run signoff/output_capacitor.toml
+    signoff run signoff/idle_load.toml
 
 The design has no logic yet: MODE and EN are pins, buffered by transistor
 inverters inside the bias reference. The output trim, whose control logic
@@ -233,15 +286,15 @@ prints logic, liberty, arcs and reference as not applicable.
 | benches/ | one ngspice deck per bench; benches/block/ holds the drawn blocks' own benches, benches/model/ the model bench's decks |
 | measure/ | the post scripts that turn each bench's data into figures |
 | model/ | ground_regulator.va, the Verilog-A model; fit.py, which fits its parameters; bench.py, the model bench |
-| layout/ | draw.py, which draws the error amplifier and the pass device; output_capacitor.py, which draws the output capacitor; rules.py, which measures LU.b and the wide-metal spacing; plot.py |
+| layout/ | draw.py, which draws the error amplifier and the pass device; idle_load.py, which draws the idle load; output_capacitor.py, which draws the output capacitor; rules.py, which measures LU.b and the wide-metal spacing; plot.py |
 | tests/ | pytest tests of the measurements, the rule script and the datasheet generator; inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and corners, and the pending list |
 | doc/ | the datasheet and its generator, the design review table, the design notes, the crossings and the layout plots |
 
 circuit/output_capacitor.spice is generated by circuit/make_output_capacitor.py
 (`make output-capacitor`), and layout/output_capacitor.py draws the array
-from the same constants. doc/error_amplifier.png, doc/pass_device.png and
-doc/output_capacitor.png are generated by layout/plot.py from the drawn GDS
+from the same constants. doc/error_amplifier.png, doc/pass_device.png,
+doc/output_capacitor.png and doc/idle_load.png are generated by layout/plot.py from the drawn GDS
 (`make plots`). The
 datasheet's PNGs and its tables doc/datasheet_*.rst are generated by
 doc/datasheet.py (`make datasheet`). GDS, the compiled model, extracted
@@ -251,14 +304,22 @@ netlists and waveforms are built in build/ and never committed.
 
 .ci/run installs the system packages, then runs `make check`: the pytest
 tests, the layouts, and `signoff run` on signoff/pass_device.toml,
-signoff/error_amplifier.toml, signoff/output_capacitor.toml and
-signoff/regulator.toml. Its last lines print signoff/pending. The CI run of
-this release (commit c9dfe49, clean clone, empty HOME, 8 cores) took 588 s
+signoff/error_amplifier.toml, signoff/output_capacitor.toml,
+signoff/idle_load.toml and signoff/regulator.toml. Its last lines print
+signoff/pending. The CI run of this release (commit 01ae391, clean clone, empty HOME, 8 cores) took 1,434 s
 for `make check`, against an aim of 30 minutes. Its regulator sign-off spent
-449 s on its rows and 90 s on its four faults, by the sign-off's own count,
-under the 10 minutes aimed at. The longest single run, from the file times
-of its run folder, was the model bench at ss_cold at about 69 s. Read the
-same way, the mismatch bench's 300 runs add up to about 1,660 s of the
-3,520 s that all the regulator's runs add up to. A second CI run, on commit
-34779d9, which adds these results, the datasheet, a test and a refactor of
-the command benches' reporting, was green in 555 s with the same figures.
+944 s on its rows and 428 s on its five faults, by the sign-off's own count,
+22.9 minutes in all, over the 15 minutes aimed at. Read from the file times of
+its run folders, the regulator's runs add up to about 7,430 core-seconds: the
+loop bench's 138 runs about 2,240 s (its time fell by only about 10 % when its
+sweep went from 50 to 20 points a decade, and the one run examined reached its
+operating point by gmin stepping), the mismatch
+bench's 300 runs about 2,110 s, and the new transient benches (load_blip and
+load_release) about 890 s. The longest single run was the model bench at
+about 81 s. An earlier CI run, on commit 4a5dbda, whose loop bench stepped at
+50 points a decade, was green in 1,398 s with the same misses. A later CI run,
+on commit 8e82c28, which adds these results, the datasheet generator's table
+of the idle load and two corrected comments, was green in 1,443 s (regulator
+972 s on its rows and 408 s on its faults) with every figure of the table above
+unchanged, and so was a last run on commit 5ab85fd, which shares the
+measurement scripts' operating-point check and peak distance, in 1,386 s.
