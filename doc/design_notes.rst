@@ -961,7 +961,7 @@ off, so the switch still conducted, and PSR at 1 MHz in fast mode read
 (psr bench, schematic). The switch now takes the LIGHT flag, a comparator on
 the idle load's mirror diode with a weak pull-up to VDD, which sits at VDD
 whenever the idle load carries less than about 10 uA. At ss_cold the leaky
-gate had left PSR unchanged. With the flag, the CI run of commit 01ae391 reads
+gate had left PSR unchanged. With the flag, the CI run of commit 6e37631 reads
 -40.6 dB at 10 mA and -36.3 dB at 0.5 mA at ff_hot (extracted core), against
 -41.3 and -36.8 dB in the previous release.
 
@@ -999,7 +999,7 @@ each run on the schematic at the five corners with holds of 0.2, 0.5 and 2 us
    moved the miss to ss_cold at -435 mV, and a narrower one raised the
    release peak at ff_hot to 294 mV.
 
-The third attempt is the circuit. In the CI run of commit 4a5dbda, with the
+The third attempt is the circuit. In the CI run of commit 6e37631, with the
 core extracted, the hold of 0.2 us reads 467 mV at ss_cold and 254 mV at
 ff_hot with VDD at 1.15 V, and every hold of 0.5 and 2 us is within 200 mV. At the slow corners the pass gate still has
 to climb about 0.2 V through stage 1 when the load returns 0.2 us after a
@@ -1011,7 +1011,7 @@ Load step from idle at the lowest supply
 
 From 10 uA the loop starts at the idle load's unity-gain frequency and with
 Cc doubled, so a step to 10 mA reads 222.9 mV at ff_hot with VDD at 1.15 V
-and 185.9 mV at 1.32 V (CI run of commit 4a5dbda). About 4 mV of it is the
+and 185.9 mV at 1.32 V (CI run of commit 6e37631). About 4 mV of it is the
 offset between the idle level and the level at 10 mA, from the loop gain of
 48 dB with no load. The dip is over within about 20 ns. Three attempts were
 run on the schematic at ff_hot and 1.15 V (scratch copy of the load step deck

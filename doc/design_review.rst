@@ -12,7 +12,7 @@ shows it. "Passes now" refers to the whole sign-off run of the CI recorded in
 the README (error amplifier, pass device and output capacitor extracted from
 their layouts, idle load extracted from its layout, bias reference as a
 schematic), unless the row says otherwise. For the rows R5 and R6 that run is the CI run
-of commit 01ae391.
+of commit 6e37631.
 The findings R4-3 and R4-4 concern the output trim, which is not built yet.
 
 .. list-table::

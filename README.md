@@ -37,7 +37,7 @@ MOS, cap_cmim and rppd only and needs no off-chip capacitor.
 ## Results
 
 The figures below come from the whole sign-off run of this release's CI on a
-clean clone (`.ci/run` on commit 01ae391, 2026-12-24), read from its
+clean clone (`.ci/run` on commit 6e37631, 2026-12-25), read from its
 report.json files and its run folders. pass_device, error_amplifier,
 output_capacitor and idle_load end SIGNOFF PASS. The regulator ends SIGNOFF
 OPEN: the five locked rows of the output trim's logic and three of the
@@ -306,20 +306,14 @@ netlists and waveforms are built in build/ and never committed.
 tests, the layouts, and `signoff run` on signoff/pass_device.toml,
 signoff/error_amplifier.toml, signoff/output_capacitor.toml,
 signoff/idle_load.toml and signoff/regulator.toml. Its last lines print
-signoff/pending. The CI run of this release (commit 01ae391, clean clone, empty HOME, 8 cores) took 1,434 s
-for `make check`, against an aim of 30 minutes. Its regulator sign-off spent
-944 s on its rows and 428 s on its five faults, by the sign-off's own count,
-22.9 minutes in all, over the 15 minutes aimed at. Read from the file times of
-its run folders, the regulator's runs add up to about 7,430 core-seconds: the
-loop bench's 138 runs about 2,240 s (its time fell by only about 10 % when its
-sweep went from 50 to 20 points a decade, and the one run examined reached its
-operating point by gmin stepping), the mismatch
-bench's 300 runs about 2,110 s, and the new transient benches (load_blip and
-load_release) about 890 s. The longest single run was the model bench at
-about 81 s. An earlier CI run, on commit 4a5dbda, whose loop bench stepped at
-50 points a decade, was green in 1,398 s with the same misses. A later CI run,
-on commit 8e82c28, which adds these results, the datasheet generator's table
-of the idle load and two corrected comments, was green in 1,443 s (regulator
-972 s on its rows and 408 s on its faults) with every figure of the table above
-unchanged, and so was a last run on commit 5ab85fd, which shares the
-measurement scripts' operating-point check and peak distance, in 1,386 s.
+signoff/pending. The CI run of this release (commit 6e37631, clean clone,
+empty HOME, 8 cores) took 931 s for `make check`, against an aim of 30
+minutes. Its regulator sign-off spent 630 s on its rows and 251 s on its five
+faults, by the sign-off's own count, 14.7 minutes in all. Read from the file
+times of its run folders, the regulator's row runs add up to about 4,960
+core-seconds: the mismatch bench's 300 runs about 1,520 s, the loop bench's
+138 runs about 1,370 s, the start-up bench about 470 s, and the load_blip and
+load_release benches about 500 s together. The longest single runs took
+about 50 to 65 s (the model bench at each corner, one mismatch sample).
+Earlier CI runs of this work, on an earlier 8-core machine and on commits
+that are not in the history, took 1,386 to 1,443 s with the same figures.
