@@ -17,10 +17,18 @@ rmode mode_source mode 1k
 ven en_source vss {vdd}
 ren en_source en 1k
 
+* trim code 0 through its source resistance
+vtrim trim_source vss 0
+rtrim4 trim_source trim4 1k
+rtrim3 trim_source trim3 1k
+rtrim2 trim_source trim2 1k
+rtrim1 trim_source trim1 1k
+rtrim0 trim_source trim0 1k
+
 * regulator and a light load with a 50 uA blip of 0.5 us
 * With release=1 the load starts at 10 mA and drops to iload 0.2 us before the
 * blip; with release=0 the drop is from iload to iload and moves nothing.
-xdut vdd vss vssr vssr vref mode en ground_regulator
+xdut vdd vss vssr vssr vref mode en trim4 trim3 trim2 trim1 trim0 ground_regulator
 vload vdd load 0
 iload load vssr pwl(0 {first_load} {drop_start} {first_load} {drop_start+10n} {iload}
 + {blip_start} {iload} {blip_start+10n} {iload+50u} {blip_start+0.5u} {iload+50u} {blip_start+0.51u} {iload})

@@ -15,8 +15,16 @@ rmode mode_source mode 1k
 ven en_source vss {vdd}
 ren en_source en 1k
 
+* trim code 0 through its source resistance
+vtrim trim_source vss 0
+rtrim4 trim_source trim4 1k
+rtrim3 trim_source trim3 1k
+rtrim2 trim_source trim2 1k
+rtrim1 trim_source trim1 1k
+rtrim0 trim_source trim0 1k
+
 * regulator and an ilow to 10 mA load with 10 ns edges
-xdut vdd vss vssr vssr vref mode en ground_regulator
+xdut vdd vss vssr vssr vref mode en trim4 trim3 trim2 trim1 trim0 ground_regulator
 vload vdd load 0
 iload load vssr pwl(0 {ilow} 5u {ilow} 5.01u 10m 15u 10m 15.01u {ilow} 25u {ilow})
 .nodeset v(vssr)={vdd-0.95} v(xdut.gate)={0.44+13*ilow}

@@ -15,15 +15,24 @@ rmode mode_source mode 1k
 ven en_source vss {vdd}
 ren en_source en 1k
 
+* trim code 0 through its source resistance
+vtrim trim_source vss 0
+rtrim4 trim_source trim4 1k
+rtrim3 trim_source trim3 1k
+rtrim2 trim_source trim2 1k
+rtrim1 trim_source trim1 1k
+rtrim0 trim_source trim0 1k
+
 * regulator blocks, wired as ground_regulator with the loop opened in the gate line
 * The replica in stage 2 and its copy close two more loops from VSSR to the
 * gate, so the probe sits between the amplifier's gate output and the pass
 * device (with GATE_SENSE), where every loop through VSSR passes.
 xbias vdd vss en mode ibn ibc ibp ith ikick en_buf en_bar mode_buf mode_bar bias_reference
-xamp vdd vss vref vssr gate pass_gate cascode light vssr ibn ibc ibp iclamp kick en_buf en_bar mode_bar error_amplifier
+xamp vdd vss vref vssr gate pass_gate cascode light vssr ibn ibc ibp iclamp kick en_buf en_bar mode_bar fold1 fold2 error_amplifier
 xpass vssr pass_gate vss pass_device
 xcout vssr vdd output_capacitor
 xidle vdd vss vssr pass_gate cascode ith ikick iclamp kick light en_buf idle_load
+xtrim vdd vss ibp ibc vref fold1 fold2 trim4 trim3 trim2 trim1 trim0 mode_bar trim_dac
 iload vdd vssr {iload}
 vprobe gate pass_gate dc 0 ac 1
 iinj 0 gate dc 0 ac 0

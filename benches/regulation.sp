@@ -16,8 +16,16 @@ rmode mode_source mode 1k
 ven en_source vss {vdd}
 ren en_source en 1k
 
+* trim code 0 through its source resistance
+vtrim trim_source vss 0
+rtrim4 trim_source trim4 1k
+rtrim3 trim_source trim3 1k
+rtrim2 trim_source trim2 1k
+rtrim1 trim_source trim1 1k
+rtrim0 trim_source trim0 1k
+
 * regulator and load
-xdut vdd_pin vss vssr vssr vref mode en ground_regulator
+xdut vdd_pin vss vssr vssr vref mode en trim4 trim3 trim2 trim1 trim0 ground_regulator
 iload vdd vssr {iload}
 .nodeset v(vssr)={vdd-0.95} v(xdut.gate)={0.44+13*iload}
 + v(xdut.xamp.stage1)={vdd-0.5-23*iload} v(xdut.cascode)={vdd-0.52+9*iload}

@@ -16,8 +16,16 @@ rmode mode_source mode 1k
 ven en_source vss pwl(0 0 1u 0 2u {vdd} 30u {vdd} 30.001u 0 50u 0 50.001u {vdd} 80u {vdd})
 ren en_source en 1k
 
+* trim code 0 through its source resistance
+vtrim trim_source vss 0
+rtrim4 trim_source trim4 1k
+rtrim3 trim_source trim3 1k
+rtrim2 trim_source trim2 1k
+rtrim1 trim_source trim1 1k
+rtrim0 trim_source trim0 1k
+
 * regulator and a resistive load
-xdut vdd_pin vss vssr vssr vref mode en ground_regulator
+xdut vdd_pin vss vssr vssr vref mode en trim4 trim3 trim2 trim1 trim0 ground_regulator
 rload vdd vssr {0.95/iload}
 
 * Tighten ngspice's truncation-error tolerance from 7 to 1, so that the steps

@@ -1,6 +1,6 @@
 * Error amplifier
 
-.subckt error_amplifier VDD VSS VREF FB GATE GATE_SENSE CASCODE LIGHT VSSR IBN IBC IBP ICLAMP KICK EN_BUF EN_BAR MODE_BAR
+.subckt error_amplifier VDD VSS VREF FB GATE GATE_SENSE CASCODE LIGHT VSSR IBN IBC IBP ICLAMP KICK EN_BUF EN_BAR MODE_BAR FOLD1 FOLD2
 
 * bias diodes
 xmbp IBP IBP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=0.76p pd=8.68u ps=4.38u $ tail unit, 10 uA
@@ -9,16 +9,16 @@ xmbc IBC IBC VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2
 
 * tail and input pair
 xmt tail IBP VDD VDD sg13_lv_pmos w=80u l=1u ng=20 ad=15.2p as=15.8p pd=87.6u ps=91.9u $ 20 units, 200 uA
-xm1 fold1 FB tail tail sg13_lv_pmos w=40u l=0.5u ng=8 ad=7.6p as=7.6p pd=43.04u ps=43.04u $ 100 uA each, undegenerated
-xm2 fold2 VREF tail tail sg13_lv_pmos w=40u l=0.5u ng=8 ad=7.6p as=7.6p pd=43.04u ps=43.04u $ matches xm1
+xm1 FOLD1 FB tail tail sg13_lv_pmos w=40u l=0.5u ng=8 ad=7.6p as=7.6p pd=43.04u ps=43.04u $ 100 uA each, undegenerated
+xm2 FOLD2 VREF tail tail sg13_lv_pmos w=40u l=0.5u ng=8 ad=7.6p as=7.6p pd=43.04u ps=43.04u $ matches xm1
 
 * folding sinks
-xms1 fold1 IBN VSS VSS sg13_lv_nmos w=30u l=1u ng=30 ad=5.7p as=5.7p pd=41.4u ps=41.4u $ 30 units, 150 uA; L 1u keeps the folding pole high
-xms2 fold2 IBN VSS VSS sg13_lv_nmos w=30u l=1u ng=30 ad=5.7p as=5.7p pd=41.4u ps=41.4u $ matches xms1
+xms1 FOLD1 IBN VSS VSS sg13_lv_nmos w=30u l=1u ng=30 ad=5.7p as=5.7p pd=41.4u ps=41.4u $ 30 units, 150 uA; L 1u keeps the folding pole high
+xms2 FOLD2 IBN VSS VSS sg13_lv_nmos w=30u l=1u ng=30 ad=5.7p as=5.7p pd=41.4u ps=41.4u $ matches xms1
 
 * cascodes
-xmc1 stage1 IBC fold1 VSS sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ 50 uA branch
-xmc2 mirror IBC fold2 VSS sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ matches xmc1
+xmc1 stage1 IBC FOLD1 VSS sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ 50 uA branch
+xmc2 mirror IBC FOLD2 VSS sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ matches xmc1
 
 * load mirror at VDD
 xmp2 mirror mirror VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4 ad=3.8p as=3.8p pd=21.52u ps=21.52u $ 50 uA; W/L 40 for headroom, small for the mirror pole

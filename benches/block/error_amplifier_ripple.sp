@@ -3,6 +3,7 @@
 .include ../../circuit/bias_reference.spice
 .include ../../circuit/pass_device.spice
 .include ../../circuit/output_capacitor.spice
+.include ../../circuit/trim_dac.spice
 .param mode=1 iload=10m
 
 * Supplies, VSS carries the ripple
@@ -17,9 +18,18 @@ rmode mode_source mode 1k
 ven en_source vss {vdd}
 ren en_source en 1k
 
+* Trim code 0 through its source resistance
+vtrim trim_source vss 0
+rtrim4 trim_source trim4 1k
+rtrim3 trim_source trim3 1k
+rtrim2 trim_source trim2 1k
+rtrim1 trim_source trim1 1k
+rtrim0 trim_source trim0 1k
+
 * Amplifier between its bias reference and the pass device
 xbias vdd vss en mode ibn ibc ibp ith ikick en_buf en_bar mode_buf mode_bar bias_reference
-xdut vdd vss vref fb gate gate cascode vdd vssr ibn ibc ibp vdd vss en_buf en_bar mode_bar error_amplifier
+xdut vdd vss vref fb gate gate cascode vdd vssr ibn ibc ibp vdd vss en_buf en_bar mode_bar fold1 fold2 error_amplifier
+xtrim vdd vss ibp ibc vref fold1 fold2 trim4 trim3 trim2 trim1 trim0 mode_bar trim_dac
 xpass vssr gate vss pass_device
 xcout vssr vdd output_capacitor
 * Load with a resistor, not a current sink

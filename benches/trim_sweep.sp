@@ -1,0 +1,53 @@
+* Ground regulator output across the trim codes
+
+.include ../circuit/ground_regulator.spice
+.param mode=1 iload=5m code=0
+
+* supplies
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* reference and pins through their source resistance
+vref vdd vref_source 0.95
+rref vref_source vref 1k
+vmode mode_source vss {mode*vdd}
+rmode mode_source mode 1k
+ven en_source vss {vdd}
+ren en_source en 1k
+
+* trim code through its source resistance, two's complement
+.param unsigned={code+32}
+vtrim4 trim4_source vss {vdd*(floor(unsigned/16)-2*floor(unsigned/32))}
+vtrim3 trim3_source vss {vdd*(floor(unsigned/8)-2*floor(unsigned/16))}
+vtrim2 trim2_source vss {vdd*(floor(unsigned/4)-2*floor(unsigned/8))}
+vtrim1 trim1_source vss {vdd*(floor(unsigned/2)-2*floor(unsigned/4))}
+vtrim0 trim0_source vss {vdd*(unsigned-2*floor(unsigned/2))}
+rtrim4 trim4_source trim4 1k
+rtrim3 trim3_source trim3 1k
+rtrim2 trim2_source trim2 1k
+rtrim1 trim1_source trim1 1k
+rtrim0 trim0_source trim0 1k
+
+* regulator and load
+xdut vdd vss vssr vssr vref mode en trim4 trim3 trim2 trim1 trim0 ground_regulator
+iload vdd vssr {iload}
+.nodeset v(vssr)={vdd-0.95} v(xdut.gate)={0.44+13*iload}
++ v(xdut.xamp.stage1)={vdd-0.5-23*iload} v(xdut.cascode)={vdd-0.52+9*iload}
++ v(xdut.xamp.replica)={vdd-0.97-3*iload}
+
+.control
+* Step the code from -16 to +15, one operating point each
+let codes = vector(32) - 16
+let outputs = vector(32)
+let index = 0
+while index < 32
+  let next = codes[index]
+  alterparam code = $&next
+  reset
+  op
+  let outputs[index] = v(vdd) - v(vssr)
+  let index = index + 1
+end
+print codes outputs > trim_sweep.txt
+.endc
+.end
