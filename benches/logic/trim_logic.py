@@ -50,11 +50,22 @@ def work_folder():
     return tempfile.mkdtemp(prefix="trim_logic_", dir=build)
 
 
-def find_tool(name):
-    path = shutil.which(name)
-    if not path:
-        raise BenchError(f"{name} not found on the path")
-    return path
+# Find Icarus 13 or later, with the vvp that came with it
+def find_icarus():
+    iverilog = shutil.which("iverilog")
+    if not iverilog:
+        raise BenchError("iverilog not found on the path")
+    vvp = os.path.join(os.path.dirname(iverilog), "vvp")
+    if not os.access(vvp, os.X_OK):
+        raise BenchError(f"no vvp beside {iverilog}")
+    banner = subprocess.run([iverilog, "-V"], capture_output=True, text=True).stdout
+    version = re.search(r"Icarus Verilog version (\d+)\.", banner)
+    if not version:
+        raise BenchError(f"{iverilog} -V gives no version")
+    if int(version.group(1)) < 13:
+        raise BenchError(f"{iverilog} is Icarus {version.group(1)}; the benches are kept on Icarus 13")
+    progress(f"Icarus {version.group(1)} from {os.path.dirname(iverilog)}")
+    return iverilog, vvp
 
 
 # Run a tool, keep its log, and fail on a non-zero exit
@@ -84,8 +95,7 @@ def simulate(top, name, folder, iverilog, vvp):
 
 def main():
     try:
-        iverilog = find_tool("iverilog")
-        vvp = find_tool("vvp")
+        iverilog, vvp = find_icarus()
         folder = work_folder()
         progress(f"working in {folder}")
         counts = {name: simulate(top, name, folder, iverilog, vvp) for top, name in BENCHES}
