@@ -210,10 +210,11 @@ With the ro path cancelled, neither the capacitor returned to VSS nor four
 times Cc fails the specification's own rows any more (design notes, "Faults
 that the cancellation hides"), so both gate on the project's cancelled rows.
 
-signoff/pending holds the output trim, which is not built (the five locked
-rows of its logic, the trim DAC, the control logic and the logic's planted
-fault), and the three transient rows above that are missed. Every other row
-is built and met.
+signoff/pending holds the output trim's DAC, which is not designed, and the
+three transient rows above that are missed. The trim's control logic, its
+benches, its flow and its planted fault are built, and its five locked rows
+were met in `signoff sim` runs of the benches trim_logic and trim_flow (not yet
+in a CI run). Every other row is built and met.
 
 ## Ports of ground_regulator
 
@@ -271,21 +272,26 @@ While you design, run one bench at one corner, for example:
     signoff run signoff/output_capacitor.toml
     signoff run signoff/idle_load.toml
 
-The design has no logic yet: MODE and EN are pins, buffered by transistor
-inverters inside the bias reference. The output trim, whose control logic
-will be the first, is not built; its five locked rows (the logic bench, the
-reset test and the flow's violations and slacks) stand in signoff/pending,
-with the trim DAC, the control logic and its planted fault. The sign-off
-prints logic, liberty, arcs and reference as not applicable.
+MODE and EN are pins, buffered by transistor inverters inside the bias
+reference. The output trim's control logic, rtl/trim_control.sv, is the
+design's only logic. Two command benches judge it in signoff/regulator.toml:
+trim_logic runs its self-checking bench and its reset test in Icarus, and
+trim_flow runs it through OpenROAD-flow-scripts (flow/trim_control/) and reads
+the route violations and the slow and fast slacks from the flow's final
+reports. The planted fault trim_shadow_every_edge must fail the row
+trim_logic_bench. The trim DAC is not designed and stands in signoff/pending.
+The sign-off prints logic, liberty, arcs and reference as not applicable.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | circuit/ | one subcircuit per block, and ground_regulator.spice, which wires them |
-| benches/ | one ngspice deck per bench; benches/block/ holds the drawn blocks' own benches, benches/model/ the model bench's decks |
+| benches/ | one ngspice deck per bench; benches/block/ holds the drawn blocks' own benches, benches/model/ the model bench's decks, benches/logic/ the trim logic's and flow's command benches |
 | measure/ | the post scripts that turn each bench's data into figures |
 | model/ | ground_regulator.va, the Verilog-A model; fit.py, which fits its parameters; bench.py, the model bench |
+| rtl/ | trim_control.sv, the trim's control logic; its self-checking bench and its reset test |
+| flow/ | trim_control/, the logic's configuration and SDC for OpenROAD-flow-scripts |
 | layout/ | draw.py, which draws the error amplifier and the pass device; idle_load.py, which draws the idle load; output_capacitor.py, which draws the output capacitor; rules.py, which measures LU.b and the wide-metal spacing; plot.py |
 | tests/ | pytest tests of the measurements, the rule script and the datasheet generator; inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and corners, and the pending list |
