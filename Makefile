@@ -4,6 +4,8 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
 MODEL := build/model/ground_regulator.osdi
+LOGIC := build/logic
+IVERILOG ?= iverilog
 CONFIGS := signoff/pass_device.toml signoff/error_amplifier.toml signoff/output_capacitor.toml \
 	signoff/idle_load.toml \
 	signoff/regulator.toml
@@ -12,7 +14,7 @@ CONFIGS := signoff/pass_device.toml signoff/error_amplifier.toml signoff/output_
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 # The folder layout/ exists, so the target must be phony
-.PHONY: check venv test layout model plots datasheet signoff output-capacitor clean
+.PHONY: check venv test layout model logic plots datasheet signoff output-capacitor clean
 
 check: test signoff
 
@@ -41,6 +43,29 @@ model: $(MODEL)
 $(MODEL): model/ground_regulator.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
+
+# Compile the trim control for d_cosim. Icarus's default timescale of 1 s is
+# replaced, because the shim steps Icarus in whole time units, and with 1 s
+# units the outputs never moved.
+logic: $(LOGIC)/trim_control.vvp
+	@case "$(abspath $(LOGIC))" in *[A-Z]*) \
+		echo "warning: ngspice lowers the case of sim_args, so a plain ngspice run can't find $(abspath $(LOGIC))" >&2;; \
+	esac
+	printf '* Trim control in d_cosim\n.model trim_logic d_cosim simulation="ivlng" delay=0.3n sim_args=["%s"]\n' \
+		$(abspath $(LOGIC))/trim_control.vvp > $(LOGIC)/trim_control.spice
+
+# d_cosim takes the inputs, then the outputs, in the order of their
+# declaration, buses MSB first; benches/trim_step.sp is wired in this order
+LOGIC_PORTS := INPUT 1 RST_N, INPUT 1 SCK, INPUT 1 SDI, INPUT 1 LD, OUTPUT 1 SDO, OUTPUT 5 TRIM,
+
+$(LOGIC)/trim_control.vvp: rtl/trim_control.sv
+	mkdir -p $(dir $@)
+	printf '+timescale+1ns/1ps\n' > $(LOGIC)/timescale.f
+	$(IVERILOG) -g2012 -c $(LOGIC)/timescale.f -s trim_control -o $@ $<
+	@ports="$$(sed -n 's|^ *\.port_info [0-9]* /\([A-Z]*\) \([0-9]*\) "\(.*\)";|\1 \2 \3,|p' $@ | tr '\n' ' ')"; \
+	if [ "$$ports" != "$(LOGIC_PORTS) " ]; then \
+		echo "trim_control's ports are $$ports not $(LOGIC_PORTS)" >&2; rm -f $@; exit 1; \
+	fi
 
 plots: layout
 	$(PYTHON_EXE) layout/plot.py
