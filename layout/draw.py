@@ -448,6 +448,8 @@ def draw_error_amplifier(layout):
     sinks.dummy_gate(last)
     for track in (fold1_low, fold2_low):
         d.rect("Metal2", sinks.strip(0), track[0], sinks.strip(last + 1), track[1])
+    d.label("Metal2", "FOLD1", sinks.strip(0), fold1_low[0], sinks.strip(0) + 1.0, fold1_low[1])
+    d.label("Metal2", "FOLD2", sinks.strip(0), fold2_low[0], sinks.strip(0) + 1.0, fold2_low[1])
 
     # Join the substrate ties on a VSS spine
     d.rect("Metal1", 8.0, tie_low[0] + 0.03, 9.0, tie_mid[1] - 0.03)
