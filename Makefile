@@ -14,7 +14,7 @@ CONFIGS := signoff/pass_device.toml signoff/error_amplifier.toml signoff/output_
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 # The folder layout/ exists, so the target must be phony
-.PHONY: check venv test layout model logic plots datasheet signoff output-capacitor clean
+.PHONY: check venv test layout model logic plots datasheet signoff output-capacitor trim-drift clean
 
 check: test signoff
 
@@ -87,6 +87,11 @@ $(VENV)/plot-ready: $(VENV)/ready
 
 datasheet: $(VENV)/plot-ready
 	$(PYTHON) doc/datasheet.py --runs $(RUNS) --name "$(RUN_NAME)"
+
+# Hold the codes that the trim search finds at tt at the other corners
+# (about 25 minutes of one core a corner), and record the result in doc/trim_drift.rst
+trim-drift: venv layout model
+	$(PYTHON) -m measure.trim_drift
 
 output-capacitor:
 	$(PYTHON) circuit/make_output_capacitor.py

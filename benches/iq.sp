@@ -26,15 +26,15 @@ rtrim0 trim_source trim0 1k
 
 * regulator blocks, wired as ground_regulator with the idle load's VDD through its own ammeter
 xbias vdd_pin vss en mode ibn ibc ibp ith ikick en_buf en_bar mode_buf mode_bar bias_reference
-xamp vdd_pin vss vref vssr gate gate cascode light vssr ibn ibc ibp iclamp kick en_buf en_bar mode_bar fold1 fold2 error_amplifier
+xamp vdd_pin vss vref vssr gate gate cascode light vssr ibn ibc ibp iclamp kick en_buf en_bar mode_bar stage1 mirror error_amplifier
 xpass vssr gate vss pass_device
 xcout vssr vdd_pin output_capacitor
 vidle vdd_pin vdd_idle 0
 xidle vdd_idle vss vssr gate cascode ith ikick iclamp kick light en_buf idle_load
-xtrim vdd_pin vss ibp ibc vref fold1 fold2 trim4 trim3 trim2 trim1 trim0 mode_bar trim_dac
+xtrim vdd_pin vss ibp ibc vref stage1 mirror trim4 trim3 trim2 trim1 trim0 mode_bar trim_dac
 iload vdd vssr {iload}
 .nodeset v(vssr)={vdd-0.95} v(gate)={0.44+13*iload}
-+ v(xamp.stage1)={vdd-0.5-23*iload} v(cascode)={vdd-0.52+9*iload}
++ v(stage1)={vdd-0.5-23*iload} v(cascode)={vdd-0.52+9*iload}
 + v(xamp.replica)={vdd-0.97-3*iload}
 
 .control

@@ -33,7 +33,7 @@ vload vdd load 0
 iload load vssr pwl(0 {first_load} {drop_start} {first_load} {drop_start+10n} {iload}
 + {blip_start} {iload} {blip_start+10n} {iload+50u} {blip_start+0.5u} {iload+50u} {blip_start+0.51u} {iload})
 .nodeset v(vssr)={vdd-0.95} v(xdut.gate)={0.44+13*first_load}
-+ v(xdut.xamp.stage1)={vdd-0.5-23*first_load} v(xdut.cascode)={vdd-0.52+9*first_load}
++ v(xdut.stage1)={vdd-0.5-23*first_load} v(xdut.cascode)={vdd-0.52+9*first_load}
 + v(xdut.xamp.replica)={vdd-0.97-3*first_load}
 
 * Tighten ngspice's truncation-error tolerance from 7 to 1, so that the steps

@@ -29,7 +29,7 @@ xdut vdd vss vssr vssr vref mode en trim4 trim3 trim2 trim1 trim0 ground_regulat
 vload vdd load 0
 iload load vssr pwl(0 10m 5u 10m 5.01u 10u {5.01u+hold} 10u {5.02u+hold} 10m)
 .nodeset v(vssr)={vdd-0.95} v(xdut.gate)={0.44+13*10m}
-+ v(xdut.xamp.stage1)={vdd-0.5-23*10m} v(xdut.cascode)={vdd-0.52+9*10m}
++ v(xdut.stage1)={vdd-0.5-23*10m} v(xdut.cascode)={vdd-0.52+9*10m}
 + v(xdut.xamp.replica)={vdd-0.97-3*10m}
 
 * Tighten ngspice's truncation-error tolerance from 7 to 1, so that the steps

@@ -28,7 +28,7 @@ xdut vdd vss vssr vssr vref mode en trim4 trim3 trim2 trim1 trim0 ground_regulat
 vload vdd load 0
 iload load vssr pwl(0 {ilow} 5u {ilow} 5.01u 10m 15u 10m 15.01u {ilow} 25u {ilow})
 .nodeset v(vssr)={vdd-0.95} v(xdut.gate)={0.44+13*ilow}
-+ v(xdut.xamp.stage1)={vdd-0.5-23*ilow} v(xdut.cascode)={vdd-0.52+9*ilow}
++ v(xdut.stage1)={vdd-0.5-23*ilow} v(xdut.cascode)={vdd-0.52+9*ilow}
 + v(xdut.xamp.replica)={vdd-0.97-3*ilow}
 
 * Tighten ngspice's truncation-error tolerance from 7 to 1, so that the steps

@@ -28,16 +28,16 @@ rtrim0 trim_source trim0 1k
 * gate, so the probe sits between the amplifier's gate output and the pass
 * device (with GATE_SENSE), where every loop through VSSR passes.
 xbias vdd vss en mode ibn ibc ibp ith ikick en_buf en_bar mode_buf mode_bar bias_reference
-xamp vdd vss vref vssr gate pass_gate cascode light vssr ibn ibc ibp iclamp kick en_buf en_bar mode_bar fold1 fold2 error_amplifier
+xamp vdd vss vref vssr gate pass_gate cascode light vssr ibn ibc ibp iclamp kick en_buf en_bar mode_bar stage1 mirror error_amplifier
 xpass vssr pass_gate vss pass_device
 xcout vssr vdd output_capacitor
 xidle vdd vss vssr pass_gate cascode ith ikick iclamp kick light en_buf idle_load
-xtrim vdd vss ibp ibc vref fold1 fold2 trim4 trim3 trim2 trim1 trim0 mode_bar trim_dac
+xtrim vdd vss ibp ibc vref stage1 mirror trim4 trim3 trim2 trim1 trim0 mode_bar trim_dac
 iload vdd vssr {iload}
 vprobe gate pass_gate dc 0 ac 1
 iinj 0 gate dc 0 ac 0
 .nodeset v(vssr)={vdd-0.95} v(gate)={0.44+13*iload}
-+ v(xamp.stage1)={vdd-0.5-23*iload} v(cascode)={vdd-0.52+9*iload}
++ v(stage1)={vdd-0.5-23*iload} v(cascode)={vdd-0.52+9*iload}
 + v(xamp.replica)={vdd-0.97-3*iload}
 
 * second output capacitor for its own value

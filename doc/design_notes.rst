@@ -1030,6 +1030,42 @@ from 10 uA):
 
 None is kept, and the row stays open.
 
+Trim step over the corners
+--------------------------
+
+The trim DAC first mirrored its units from the sink bias, as the plan has it,
+through a plain copy of one sink unit. Swept over the 32 codes on the
+schematic at 5 mA (``signoff sim signoff/regulator.toml trim_sweep --corner
+CORNER --schematic``), the step at tt was 0.75 mV in fast mode and 1.09 mV in
+eco mode, and in eco mode it spread from 0.72 to 1.8 times its tt value over
+the corners. The range rows need a step of 0.8 mV at every corner with at most
+1.0 mV at tt, so the spread may be no wider than 0.8 to 1. Three causes were
+found and fixed in turn:
+
+#. The copy's drain sat near 0.7 V, against 0.15 to 0.2 V on the folding
+   sinks, and in eco mode its current rose 70 % over the sinks' share.
+   Cascoding it from IBC fixed the ratio between the modes (0.86 and 0.89 mV
+   at tt), but the eco step still fell to 0.64 mV at ss_cold and rose to
+   1.62 mV at ff_hot, because the sink bias rises with temperature in eco mode
+   while the tail current stays flat.
+#. The units now copy one tail unit, whose drain a tenth of the input pair
+   holds at the tail node's voltage, so the unit current follows the pair's
+   current, and the step follows only the pair's gm1 / ID. The eco step at
+   ss_cold was still 0.78 mV (0.81 of tt), because the unit diode's drain at
+   its gate voltage (0.24 to 0.34 V at ss_cold) gave 6 to 8 % more current
+   than the units at the folding nodes' voltage. L of 8 um in place of 4 um
+   changed this by less than 1 %.
+#. A cascode on the unit diode, biased from IBC like the stage 1 cascodes,
+   holds the diode's drain near the folding nodes' voltage. The steps are now
+   0.971 (eco) and 0.961 mV (fast) at tt, at least 0.821 mV at ff_cold, and
+   at most 1.50 mV at ff_hot in eco mode. The smallest range is +12.29 mV
+   (ff_cold, eco), and the smallest single step 0.81 mV, at the carry into
+   bit 4.
+
+The remaining spread is gm1 / ID of the pair, which rises 12 to 17 % at the
+cold corners. A step that tracked it exactly would need a current that falls
+with temperature, which the design does not make.
+
 Open observations
 -----------------
 

@@ -448,8 +448,6 @@ def draw_error_amplifier(layout):
     sinks.dummy_gate(last)
     for track in (fold1_low, fold2_low):
         d.rect("Metal2", sinks.strip(0), track[0], sinks.strip(last + 1), track[1])
-    d.label("Metal2", "FOLD1", sinks.strip(0), fold1_low[0], sinks.strip(0) + 1.0, fold1_low[1])
-    d.label("Metal2", "FOLD2", sinks.strip(0), fold2_low[0], sinks.strip(0) + 1.0, fold2_low[1])
 
     # Join the substrate ties on a VSS spine
     d.rect("Metal1", 8.0, tie_low[0] + 0.03, 9.0, tie_mid[1] - 0.03)
@@ -646,6 +644,7 @@ def draw_error_amplifier(layout):
         mirror.tap(strip, *stage1_track)
     enable.tap(1, enable.y + 0.05, stage1_track[1])
     d.rect("Metal2", enable.strip(1) - 0.3, stage1_track[0], mirror.strip(8) + 0.3, stage1_track[1])
+    d.label("Metal2", "STAGE1", mirror.strip(2) - 0.3, stage1_track[0], mirror.strip(2) + 0.3, stage1_track[1])
     trunk_stage1 = cascode1.strip(1)
     m2_bar(d, drive.gate_centre(0) - 0.2, trunk_stage1 + 0.3, stage1_bar, drive.gate_centre(4) + 0.2)
     for y in (sum(high) / 2, stage1_bar, sum(stage1_track) / 2):
@@ -671,6 +670,8 @@ def draw_error_amplifier(layout):
     # Join the mirror node down to xmc2
     trunk_mirror = cascode2.strip(1)
     m2_bar(d, mirror.gate_centre(1) - 0.2, mirror.gate_centre(8) + 0.2, mirror_bar)
+    d.label("Metal2", "MIRROR", mirror.gate_centre(4) - 0.2, mirror_bar - 0.19, mirror.gate_centre(4) + 0.2,
+            mirror_bar + 0.19)
     d.rect("Metal3", trunk_mirror - 0.22, high[0], trunk_mirror + 0.22, mirror_bar + 0.22)
     d.jog(2, trunk_mirror, sum(high) / 2)
     d.jog(2, trunk_mirror, mirror_bar)

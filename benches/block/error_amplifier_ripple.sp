@@ -28,8 +28,8 @@ rtrim0 trim_source trim0 1k
 
 * Amplifier between its bias reference and the pass device
 xbias vdd vss en mode ibn ibc ibp ith ikick en_buf en_bar mode_buf mode_bar bias_reference
-xdut vdd vss vref fb gate gate cascode vdd vssr ibn ibc ibp vdd vss en_buf en_bar mode_bar fold1 fold2 error_amplifier
-xtrim vdd vss ibp ibc vref fold1 fold2 trim4 trim3 trim2 trim1 trim0 mode_bar trim_dac
+xdut vdd vss vref fb gate gate cascode vdd vssr ibn ibc ibp vdd vss en_buf en_bar mode_bar stage1 mirror error_amplifier
+xtrim vdd vss ibp ibc vref stage1 mirror trim4 trim3 trim2 trim1 trim0 mode_bar trim_dac
 xpass vssr gate vss pass_device
 xcout vssr vdd output_capacitor
 * Load with a resistor, not a current sink
@@ -51,10 +51,10 @@ set wr_singlescale
 set wr_vecnames
 op
 let output_v = v(vdd) - v(vssr)
-let stage1_drop_v = v(vdd) - v(xdut.stage1)
+let stage1_drop_v = v(vdd) - v(stage1)
 print output_v stage1_drop_v > ripple_op.txt
 ac dec 20 1k 10meg
-let stage1 = v(xdut.stage1) - v(vdd)
+let stage1 = v(stage1) - v(vdd)
 wrdata ripple.dat stage1
 .endc
 .end

@@ -29,8 +29,8 @@ rtrim0 trim_source trim0 1k
 
 * Amplifier with its bias reference
 xbias vdd vss en mode ibn ibc ibp ith ikick en_buf en_bar mode_buf mode_bar bias_reference
-xdut vdd vss vref fb gate gate cascode vdd vssr ibn ibc ibp vdd vss en_buf en_bar mode_bar fold1 fold2 error_amplifier
-xtrim vdd vss ibp ibc vref fold1 fold2 trim4 trim3 trim2 trim1 trim0 mode_bar trim_dac
+xdut vdd vss vref fb gate gate cascode vdd vssr ibn ibc ibp vdd vss en_buf en_bar mode_bar stage1 mirror error_amplifier
+xtrim vdd vss ibp ibc vref stage1 mirror trim4 trim3 trim2 trim1 trim0 mode_bar trim_dac
 
 * Hold the operating point through the pass device at DC only
 * 1 GH passes the gate voltage at DC and isolates the pass gate above 1 Hz, so
@@ -73,7 +73,7 @@ print offset_v vds_v vgs_v supply_v supply_a > amplifier_op.txt
 * Drive FB
 alter vfb acmag = 1
 ac dec 20 1k 100meg
-let stage1 = v(xdut.stage1) - v(vdd)
+let stage1 = v(stage1) - v(vdd)
 let gate = v(gate) - v(vss)
 wrdata amplifier_fb.dat stage1 gate
 
@@ -81,7 +81,7 @@ wrdata amplifier_fb.dat stage1 gate
 alter vfb acmag = 0
 alter vss acmag = 1
 ac dec 20 1k 100meg
-let stage1 = v(xdut.stage1) - v(vdd)
+let stage1 = v(stage1) - v(vdd)
 let gate = v(gate) - v(vss)
 wrdata amplifier_vss.dat stage1 gate
 
@@ -89,7 +89,7 @@ wrdata amplifier_vss.dat stage1 gate
 alter vss acmag = 0
 alter igate acmag = 1
 ac dec 20 1k 100meg
-let stage1 = v(xdut.stage1) - v(vdd)
+let stage1 = v(stage1) - v(vdd)
 let gate = v(gate) - v(vss)
 wrdata amplifier_gate.dat stage1 gate
 
@@ -97,7 +97,7 @@ wrdata amplifier_gate.dat stage1 gate
 alter igate acmag = 0
 alter vvssr acmag = 1
 ac dec 20 1k 100meg
-let stage1 = v(xdut.stage1) - v(vdd)
+let stage1 = v(stage1) - v(vdd)
 let gate = v(gate) - v(vss)
 wrdata amplifier_vssr.dat stage1 gate
 .endc
