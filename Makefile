@@ -71,7 +71,7 @@ plots: layout
 	$(PYTHON_EXE) layout/plot.py
 
 # Run every configuration, then fail if any of them failed
-signoff: venv layout model
+signoff: venv layout model logic
 	@status=0; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || status=1; \

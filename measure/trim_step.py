@@ -1,20 +1,29 @@
-"""Trim codes after the serial loads."""
+"""Trim steps loaded through the serial port."""
 
 import os
 import re
 
 import numpy as np
 
-from measure.waveforms import MeasureError, crossings, read_table, report, segment
+from measure.waveforms import (MeasureError, band_entry, crossings, level_before, mean,
+                               peak_to_peak, read_table, report, segment)
 
 BITS = ["trim4", "trim3", "trim2", "trim1", "trim0"]
-LOADS = [("up", 1), ("down", 0), ("negative", -1)]
+LOADS = [("up", 1), ("down", 0)]
 
 # Longest time from a load's SCK edge to the end of its TRIM step
 STEP_LIMIT = 2e-9
 
 # Share of VDD by which a settled bit may sit off its rail
 RAIL_BAND = 0.05
+
+# Band around the new level that ends the settling
+SETTLE_BAND = 0.2e-3
+
+# Window at the end of each hold that gives its settled level, and the most
+# that VDD - VSSR may move within it
+LEVEL_SPAN = 1e-6
+DRIFT_LIMIT = 0.05e-3
 
 
 def supply():
@@ -65,44 +74,82 @@ def code_between(t, vectors, vdd, start, stop):
     return unsigned - 32 if bits[0] else unsigned
 
 
-def step_delay(t, vectors, vdd, load):
-    """Latest crossing of VDD/2 by a TRIM bit after the load edge, in ns; 0 if none moves."""
-    latest = 0.0
+def check_pins(t, vectors, vdd, load, stop, expected):
+    """Fail unless the TRIM pins step once, within STEP_LIMIT, to the expected code."""
     for name in BITS:
         times, values = segment(t, vectors[name], load, load + STEP_LIMIT)
         found = crossings(times, values, vdd / 2)
         if len(found) > 1:
             raise MeasureError(f"{name} crosses VDD/2 {len(found)} times after the load at "
                                f"{load * 1e6:.4g} us")
-        if found:
-            latest = max(latest, (found[0][0] - load) * 1e9)
-    return latest
+    code = code_between(t, vectors, vdd, load + STEP_LIMIT, stop)
+    if code != expected:
+        raise MeasureError(f"TRIM holds code {code} after the load at {load * 1e6:.4g} us, "
+                           f"expected {expected}")
+
+
+def settled_level(t, vout, stop):
+    drift = peak_to_peak(t, vout, stop - LEVEL_SPAN, stop)
+    if drift > DRIFT_LIMIT:
+        raise MeasureError(f"VDD - VSSR moves {drift * 1e3:.3f} mV in the {LEVEL_SPAN * 1e6:g} us "
+                           f"before {stop * 1e6:.4g} us, more than {DRIFT_LIMIT * 1e3:g} mV, "
+                           f"so it has not settled")
+    return mean(t, vout, stop - LEVEL_SPAN, stop)
+
+
+def step_response(t, vout, load, stop, old, new, name):
+    """Settling in us and excursion past the new level in mV, of one step."""
+    step = new - old
+    if abs(step) <= SETTLE_BAND:
+        raise MeasureError(f"the step {name} is {step * 1e3:.3f} mV, within the "
+                           f"{SETTLE_BAND * 1e3:g} mV settling band")
+    times, values = segment(t, vout, load, stop)
+    error = values - new
+    _, instant = band_entry(times, error, SETTLE_BAND)
+    if instant is None or instant > stop - LEVEL_SPAN:
+        raise MeasureError(f"the step {name} at {load * 1e6:.4g} us has not settled within "
+                           f"{SETTLE_BAND * 1e3:g} mV before its level is taken")
+    beyond = max(0.0, float(np.max(np.sign(step) * error)))
+    return (instant - load) * 1e6, beyond * 1e3
 
 
 def measure(folder):
     vdd = supply()
     print(f"reading trim_step.dat and run.log in {folder}, VDD {vdd} V")
-    t, vectors = read_table(os.path.join(folder, "trim_step.dat"), "time", real=BITS)
+    t, vectors = read_table(os.path.join(folder, "trim_step.dat"), "time", real=["vout"] + BITS)
+    vout = vectors["vout"]
     loads = load_times(folder)
-    if t[-1] <= loads[-1] + STEP_LIMIT:
-        raise MeasureError(f"the run ends at {t[-1] * 1e6:.4g} us, before the last load settles")
+    stops = loads[1:] + [float(t[-1])]
 
-    # Check the code after reset
-    figures = {"reset_code": code_between(t, vectors, vdd, t[0], loads[0])}
-    if figures["reset_code"] != 0:
-        raise MeasureError(f"TRIM holds code {figures['reset_code']} before the first load, expected 0")
+    # Check the codes on the pins
+    reset_code = code_between(t, vectors, vdd, t[0], loads[0])
+    if reset_code != 0:
+        raise MeasureError(f"TRIM holds code {reset_code} before the first load, expected 0")
+    for (_, expected), load, stop in zip(LOADS, loads, stops):
+        check_pins(t, vectors, vdd, load, stop, expected)
+    print(f"TRIM pins: code 0 from reset, then {', '.join(str(code) for _, code in LOADS)}")
 
-    # Check each load's step and the code that it leaves
-    stops = loads[1:] + [t[-1]]
-    for (name, expected), load, stop in zip(LOADS, loads, stops):
-        delay = step_delay(t, vectors, vdd, load)
-        code = code_between(t, vectors, vdd, load + STEP_LIMIT, stop)
-        print(f"load at {load * 1e6:.4f} us: code {code}, step done {delay:.3f} ns after the SCK edge")
-        if code != expected:
-            raise MeasureError(f"TRIM holds code {code} after the load at {load * 1e6:.4g} us, "
-                               f"expected {expected}")
-        figures[f"{name}_code"] = code
-        figures[f"{name}_step_ns"] = delay
+    # Check regulation before the first load
+    old = level_before(t, vout, loads[0], LEVEL_SPAN, "trim_step.dat", "first load")
+    print(f"VDD - VSSR before the first load: {old:.6f} V")
+
+    # Measure each step against the level before it
+    figures = {}
+    for (name, code), load, stop in zip(LOADS, loads, stops):
+        new = settled_level(t, vout, stop)
+        step = (new - old) * 1e3
+        if (step > 0) != (name == "up"):
+            raise MeasureError(f"the step {name} to code {code} moves VDD - VSSR by {step:.3f} mV")
+        settling, beyond = step_response(t, vout, load, stop, old, new, name)
+        print(f"code {code} at {load * 1e6:.4f} us: step {step:+.4f} mV, settled in "
+              f"{settling:.4f} us, {beyond:.4f} mV past the new level")
+        figures[f"step_{name}_mv"] = step
+        figures[f"settling_{name}_us"] = settling
+        figures[f"excursion_{name}_mv"] = beyond
+        figures[f"excursion_{name}_steps"] = beyond / abs(step)
+        old = new
+    figures["settling_us"] = max(figures[f"settling_{name}_us"] for name, _ in LOADS)
+    figures["excursion_steps"] = max(figures[f"excursion_{name}_steps"] for name, _ in LOADS)
     return figures
 
 

@@ -216,6 +216,13 @@ benches, its flow and its planted fault are built, and its five locked rows
 were met in `signoff sim` runs of the benches trim_logic and trim_flow (not yet
 in a CI run). Every other row is built and met.
 
+The rows trim_settling and trim_excursion came after that run. In `signoff
+sim` runs of the bench trim_step at each corner, on the commit that added it
+(bias reference and trim DAC as schematics, the other blocks extracted), each
+code step of 0.85 to 1.15 mV settles into 0.2 mV of its new level within 14
+ns, but the step up overshoots its new level by 1.11 steps at ff_cold (0.54
+at tt), so trim_excursion misses its limit of 1 step there.
+
 ## Ports of ground_regulator
 
 | pin | direction | range | function |
@@ -247,9 +254,9 @@ Run the tests and the whole sign-off, as CI does:
 
     make check
 
-Run the sign-off alone (it draws the layouts and compiles the model first),
-draw the layouts into build/gds, or compile the Verilog-A model into
-build/model:
+Run the sign-off alone (it draws the layouts, compiles the model and compiles
+the trim control first), draw the layouts into build/gds, or compile the
+Verilog-A model into build/model:
 
     make signoff
     make layout
@@ -263,17 +270,18 @@ order that the decks wire:
 
     make logic
 
-benches/trim_step.sp loads the trim codes +1, 0 and -1 through the serial
-port, for now into 20 fF stand-ins for the macro's trim inputs; no
-configuration runs it yet. To run it by hand in a folder of its own, export
-ROOT as the project's root, spelled in lower case (ngspice lowers the case of
-the path that it hands to Icarus, and the run then hangs), and check
-the codes with measure/trim_step.py:
+benches/trim_step.sp runs the trim control in d_cosim on the regulator, in
+fast mode at 5 mA. RST_N holds TRIM at code 0 for the first 0.2 us, then the
+serial port loads code +1 at 2.1 us and code 0 at 8.1 us. measure/trim_step.py
+checks that the TRIM pins hold the codes as loaded and that VDD - VSSR
+regulates before the first load, then reads each step's size, its settling
+from the loading SCK edge into 0.2 mV of the new level, and its excursion
+past the new level. The rows trim_settling and trim_excursion judge the worse
+of the two steps at every corner, and `make signoff` compiles the logic
+first. The sign-off links the .vvp into each run folder, so run the bench
+through it:
 
-    export ROOT=$PWD
-    mkdir -p /tmp/trim_step && cd /tmp/trim_step
-    ngspice -b $ROOT/benches/trim_step.sp > run.log
-    SIGNOFF_DIR=. SIGNOFF_VDD=1.2 PYTHONPATH=$ROOT python3 -m measure.trim_step
+    signoff sim signoff/regulator.toml trim_step --corner tt
 
 After a whole sign-off run, make the datasheet's plots and tables from its
 run folders, naming the run:
