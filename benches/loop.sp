@@ -1,7 +1,7 @@
 * Ground regulator loop gain by Tian's method
 
 .include ../circuit/ground_regulator.spice
-.param mode=1 iload=10m
+.param mode=1 iload=10m code=0
 
 * supplies
 vdd vdd 0 {vdd}
@@ -15,13 +15,18 @@ rmode mode_source mode 1k
 ven en_source vss {vdd}
 ren en_source en 1k
 
-* trim code 0 through its source resistance
-vtrim trim_source vss 0
-rtrim4 trim_source trim4 1k
-rtrim3 trim_source trim3 1k
-rtrim2 trim_source trim2 1k
-rtrim1 trim_source trim1 1k
-rtrim0 trim_source trim0 1k
+* trim code through its source resistance, two's complement
+.param unsigned={code+32}
+vtrim4 trim4_source vss {vdd*(floor(unsigned/16)-2*floor(unsigned/32))}
+vtrim3 trim3_source vss {vdd*(floor(unsigned/8)-2*floor(unsigned/16))}
+vtrim2 trim2_source vss {vdd*(floor(unsigned/4)-2*floor(unsigned/8))}
+vtrim1 trim1_source vss {vdd*(floor(unsigned/2)-2*floor(unsigned/4))}
+vtrim0 trim0_source vss {vdd*(unsigned-2*floor(unsigned/2))}
+rtrim4 trim4_source trim4 1k
+rtrim3 trim3_source trim3 1k
+rtrim2 trim2_source trim2 1k
+rtrim1 trim1_source trim1 1k
+rtrim0 trim0_source trim0 1k
 
 * regulator blocks, wired as ground_regulator with the loop opened in the gate line
 * The replica in stage 2 and its copy close two more loops from VSSR to the

@@ -203,6 +203,12 @@ about one load current:
    * - supply current
      - iq from VDD to VSS
      - the amplifier's operating point
+   * - trim
+     - the code times a step added to VDD - VSSR; the code is read from
+       TRIM4 to TRIM0, each pin's share of the supply a bit, bit 4 weighing
+       -16, so it is continuous
+     - the amplifier's offset at codes -16, 0 and +15: the least-squares
+       slope through code 0, fast and eco
 
 The amplifier's runs hold its operating point through the pass device, the
 output capacitor and the load at DC only: a 1 GH choke isolates the pass gate,
@@ -216,7 +222,10 @@ mid-supply, 50 mV wide, and EN scales the pass current and iq the same way;
 the model has no events. The model bench (``signoff sim
 signoff/regulator.toml model``) fits both modes at 0.5 and 10 mA at each
 corner from the run's netlists, writes a .model card per load, and runs the
-model's PSR deck and the transistors' PSR deck side by side.
+model's PSR deck and the transistors' PSR deck side by side. It prints the
+fitted trim step at 10 mA as trim_step_fast_mv and trim_step_eco_mv; at tt
+they came out as 0.959 and 0.971 mV in a ``signoff sim`` run of the model
+bench on the extracted core.
 
 Transient response
 ------------------

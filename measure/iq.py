@@ -2,20 +2,21 @@
 
 import os
 
-from measure.waveforms import (RIPPLE_LIMIT, VOUT_MAX, VOUT_MIN, MeasureError, last_part, mean,
+from measure.waveforms import (REGULATION, RIPPLE_LIMIT, MeasureError, last_part, mean,
                                peak_to_peak, read_table, report)
 
 
-def measure(folder):
+def measure(folder, window=REGULATION):
     t, vectors = read_table(os.path.join(folder, "iq.dat"), "time", real=["ivdd", "vout", "iidle"])
     start, stop = last_part(t, 0.5)
 
     # Check that the output is regulated
     level = mean(t, vectors["vout"], start, stop)
-    if not VOUT_MIN <= level <= VOUT_MAX:
+    low, high = window
+    if not low <= level <= high:
         raise MeasureError(
             f"iq.dat: vout averages {level:.4f} V over the last half of the run, "
-            f"outside {VOUT_MIN} to {VOUT_MAX} V")
+            f"outside {low:.4g} to {high:.4g} V")
     ripple = peak_to_peak(t, vectors["vout"], start, stop)
     if ripple >= RIPPLE_LIMIT:
         raise MeasureError(

@@ -65,14 +65,14 @@ import os
 import numpy as np
 
 from measure.ac import at_frequency, tian_loop_gain, unity_crossing
-from measure.waveforms import MeasureError, read_operating_point, read_table, report
+from measure.waveforms import REGULATION, MeasureError, read_operating_point, read_table, report
 
 CAP_FREQUENCY = 1e6
 
 
-def measure(folder):
+def measure(folder, window=REGULATION):
     # Check that the run regulates before reading its loop
-    point = read_operating_point(os.path.join(folder, "loop_op.txt"), ["output_v"])
+    point = read_operating_point(os.path.join(folder, "loop_op.txt"), ["output_v"], window)
 
     freq, voltage_run = read_table(os.path.join(folder, "loop_v.dat"), "frequency",
                                    complex=["vx", "ip", "icap"])

@@ -9,6 +9,7 @@ import numpy as np
 
 VOUT_MIN = 0.935
 VOUT_MAX = 0.965
+REGULATION = (VOUT_MIN, VOUT_MAX)
 SETTLE_BAND = 0.010
 RIPPLE_LIMIT = 0.002
 
@@ -283,13 +284,14 @@ def distance_from(t, vout, reference, start, stop):
     return float(np.max(np.abs(values - reference)) * 1e3)
 
 
-def read_operating_point(path, names):
-    """Values of a bench's operating point, which must regulate (output_v)."""
+def read_operating_point(path, names, window=REGULATION):
+    """Values of a bench's operating point, which must regulate (output_v within window)."""
     point = read_values(path, names)
-    if not VOUT_MIN <= point["output_v"] <= VOUT_MAX:
+    low, high = window
+    if not low <= point["output_v"] <= high:
         raise MeasureError(
             f"{os.path.basename(path)}: VDD - VSSR is {point['output_v']:.4f} V, outside "
-            f"{VOUT_MIN} to {VOUT_MAX} V, so the regulator is not at its operating point")
+            f"{low:.4g} to {high:.4g} V, so the regulator is not at its operating point")
     return point
 
 

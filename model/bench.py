@@ -4,7 +4,9 @@ Runs as the command bench 'model' at one corner. Each deck of benches/model
 runs on the corner's header and on the run's netlist, so the drawn blocks are
 their extracted netlists. The fitted parameters go into a .model card for each
 load, the model's PSR deck runs on it, and benches/psr.sp runs on the
-transistors in the same folder. Prints the figures as 'name = number'.
+transistors in the same folder. The amplifier deck also gives its offset at
+the trim codes -16 and +15, for the model's trim step. Prints the figures as
+'name = number'.
 """
 
 import os
@@ -23,6 +25,9 @@ CIRCUIT = os.path.join(ROOT, "circuit")
 
 LOADS = {"full": 10e-3, "light": 0.5e-3}
 MODES = {"fast": 1, "eco": 0}
+
+# Codes of the amplifier deck's extra operating points, by their tables
+TRIM_CODES = {"low_code": -16, "high_code": 15}
 
 # ngspice prints these when a run goes wrong but may still exit with 0
 FAILURE = re.compile(r"^\s*(error|fatal)\b|doAnalyses|simulation\(s\) aborted|"
@@ -50,12 +55,13 @@ def set_params(line, params):
     return re.sub(r"(\w+)\s*=\s*(\S+)", replace, line)
 
 
-def prepare(source, folder, header, netlist, params, with_top=False):
+def prepare(source, folder, header, netlist, params, with_top=False, options=None):
     """Write a runnable copy of a plain deck into folder.
 
     The deck's own includes of circuit files give way to the run's header and
     netlist, and its .param values to params; every name in params must be
-    found on one of its .param lines.
+    found on one of its .param lines. options, if given, goes on an .options
+    line after the header's.
     """
     with open(source) as handle:
         lines = handle.read().splitlines()
@@ -72,6 +78,8 @@ def prepare(source, folder, header, netlist, params, with_top=False):
     if missing:
         raise MeasureError(f"{os.path.basename(source)}: no .param line sets {', '.join(missing)}")
     deck = [lines[0], f".include {header}", f".include {netlist}"]
+    if options:
+        deck.append(f".options {options}")
     if with_top:
         deck += top_level()
     os.makedirs(folder, exist_ok=True)
@@ -96,11 +104,26 @@ def simulate(path):
         raise MeasureError(f"{os.path.relpath(path)}: ngspice failed ({reason}); see {log}")
 
 
-def simulate_all(paths):
-    """Run decks side by side, one ngspice thread each, and fail on the first error."""
-    with ThreadPoolExecutor(max_workers=len(paths)) as pool:
+def simulate_all(paths, workers=None):
+    """Run decks side by side, one ngspice thread each, and fail on the first error.
+
+    workers caps how many run at once; by default all of them do.
+    """
+    with ThreadPoolExecutor(max_workers=workers or len(paths)) as pool:
         for future in [pool.submit(simulate, path) for path in paths]:
             future.result()
+
+
+def trim_offsets(run, offset):
+    """Amplifier offsets by code, code 0's given, the others read from the deck's tables."""
+    offsets = {0: offset}
+    for table, code in TRIM_CODES.items():
+        path = os.path.join(run, f"amplifier_{table}.txt")
+        values = read_values(path, ["trim_code", "offset_v"])
+        if abs(values["trim_code"] - code) > 0.01:
+            raise MeasureError(f"{path}: the pins read code {values['trim_code']:.4g}, not {code}")
+        offsets[code] = values["offset_v"]
+    return offsets
 
 
 def fit_load(folder, header, netlist, iload, cout):
@@ -115,6 +138,7 @@ def fit_load(folder, header, netlist, iload, cout):
                          ["offset_v", "vds_v", "vgs_v", "supply_v", "supply_a"])
         values = fit.amplifier(run)
         values["vos"] = op["offset_v"]
+        values.update(fit.trim_step(trim_offsets(run, op["offset_v"])))
         values["iq"] = op["supply_a"] - iload
         if values["iq"] <= 0:
             raise MeasureError(f"{run}: supply current {op['supply_a']:.4g} A "
@@ -136,7 +160,10 @@ def fit_load(folder, header, netlist, iload, cout):
 
 
 def compare_load(folder, header, netlist, iload, cout):
-    """Model and transistor PSR at one load, both modes: {mode: (model, transistors)}."""
+    """Model and transistor PSR at one load, both modes.
+
+    Returns {mode: (model, transistors)} and the fitted sets {mode: values}.
+    """
     fast, eco, shared = fit_load(folder, header, netlist, iload, cout)
     card = fit.model_card("ground_regulator_fit", fast, eco, shared)
     decks = {}
@@ -158,7 +185,7 @@ def compare_load(folder, header, netlist, iload, cout):
                             "psr_model_op.txt", ("output_v",))
         transistors = psr.measure(os.path.dirname(decks[(mode_name, "transistors")]))
         results[mode_name] = (model, transistors)
-    return results
+    return results, {"fast": fast, "eco": eco}
 
 
 def measure(folder, header, netlist):
@@ -170,13 +197,16 @@ def measure(folder, header, netlist):
 
     # Both loads side by side
     results = {}
+    fitted = {}
     with ThreadPoolExecutor(max_workers=len(LOADS)) as pool:
         futures = {load_name: pool.submit(compare_load, os.path.join(folder, load_name), header,
                                           netlist, iload, cout)
                    for load_name, iload in LOADS.items()}
         for load_name, future in futures.items():
-            for mode_name, pair in future.result().items():
+            pairs, sets = future.result()
+            for mode_name, pair in pairs.items():
                 results[(load_name, mode_name)] = pair
+                fitted[(load_name, mode_name)] = sets[mode_name]
 
     # The judged figure, fast mode at full load, then where else the model holds
     figures = {}
@@ -195,6 +225,10 @@ def measure(folder, header, netlist):
     figures["psr_1meg_light_error_db"] = model["psr_1meg_db"] - transistors["psr_1meg_db"]
     model, transistors = results[("light", "eco")]
     figures["psr_100k_eco_light_error_db"] = model["psr_100k_db"] - transistors["psr_100k_db"]
+
+    # The fitted trim step at full load, for the datasheet
+    for mode_name in MODES:
+        figures[f"trim_step_{mode_name}_mv"] = 1e3 * fitted[("full", mode_name)]["step"]
     return figures
 
 

@@ -187,9 +187,23 @@ def output_capacitor(folder, name="output_capacitor"):
     return positive({"cout": capacitance(freq, vectors["plate"], f"{name}.dat")}, name)
 
 
+def trim_step(offsets):
+    """Rise of VDD - VSSR a trim code, from the amplifier's offset at each code.
+
+    offsets maps codes to SENSE - VREF at the regulated point, which falls as
+    the code raises VDD - VSSR. The step is the least-squares slope of the
+    fall through code 0's offset.
+    """
+    if 0 not in offsets or len(offsets) < 2:
+        raise MeasureError(f"trim step: offsets at codes {sorted(offsets)}, not code 0 and another")
+    codes = [code for code in offsets if code != 0]
+    fall = sum(code * (offsets[0] - offsets[code]) for code in codes)
+    return positive({"step": fall / sum(code * code for code in codes)}, "trim step")
+
+
 # Parameters that differ between the fast and the eco fits
 MODE_PARAMETERS = ["vos", "a1", "c1", "c1v", "cc", "rz", "kv", "gm5", "gm6", "gds5", "gdsr", "cg",
-                   "iq"]
+                   "iq", "step"]
 
 # Parameters of one block fit, shared by both modes (r1 is the fit's own scale)
 SHARED_PARAMETERS = ["iop", "vds_op", "vdd_op", "gmp", "gdsp", "cgs", "cgd", "cds", "cout"]

@@ -5,7 +5,8 @@
 // fitted at one load current (iop) from block simulations; the fitting script
 // writes them as a .model card. MODE blends the fast (_f) and eco (_e) sets
 // smoothly with its voltage, and EN scales the pass current and the supply
-// current the same way. No event, timer or delay is used.
+// current the same way. The trim code offsets the regulated output by a
+// fitted step a code. No event, timer or delay is used.
 //
 // Internal nodes carry small-signal voltages about the operating point:
 //   s1  stage 1 output, from its operating point and referred to VDD
@@ -15,9 +16,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module ground_regulator(VDD, VSS, VSSR, SENSE, VREF, MODE, EN);
-    inout VDD, VSS, VSSR, SENSE, VREF, MODE, EN;
-    electrical VDD, VSS, VSSR, SENSE, VREF, MODE, EN;
+module ground_regulator(VDD, VSS, VSSR, SENSE, VREF, MODE, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0);
+    inout VDD, VSS, VSSR, SENSE, VREF, MODE, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0;
+    electrical VDD, VSS, VSSR, SENSE, VREF, MODE, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0;
     electrical s1, z, g;
 
     // Operating point of the fit
@@ -34,6 +35,7 @@ module ground_regulator(VDD, VSS, VSSR, SENSE, VREF, MODE, EN);
     parameter real cc_f = 1e-12 from (0:inf), cc_e = 1e-12 from (0:inf);   // lag capacitor (F)
     parameter real rz_f = 1e4 from (0:inf), rz_e = 1e4 from (0:inf);       // lag resistor (ohm)
     parameter real kv_f = 0, kv_e = 0;                           // VSS to stage 1 at DC (V/V)
+    parameter real step_f = 0, step_e = 0;                       // rise of VDD - VSSR a trim code (V)
 
     // Stage 2: PMOS into the cascoded replica that the pass device mirrors
     parameter real gm5_f = 1e-3 from (0:inf), gm5_e = 1e-3 from (0:inf);   // stage 2 transconductance (S)
@@ -54,8 +56,8 @@ module ground_regulator(VDD, VSS, VSSR, SENSE, VREF, MODE, EN);
     // Width of the MODE and EN blends (V)
     parameter real vblend = 0.05 from (0:inf);
 
-    real w, e, vos, a1, c1, c1v, cc, rz, kv, gm5, gm6, gds5, gdsr, cg, iq;
-    real vin, vss_ripple, vgd;
+    real w, e, vos, a1, c1, c1v, cc, rz, kv, gm5, gm6, gds5, gdsr, cg, iq, step;
+    real supply, code, vin, vss_ripple, vgd;
 
     analog begin
         // Blend fast and eco with MODE, and on and off with EN, about mid-supply
@@ -74,9 +76,17 @@ module ground_regulator(VDD, VSS, VSSR, SENSE, VREF, MODE, EN);
         gdsr = gdsr_e + w * (gdsr_f - gdsr_e);
         cg = cg_e + w * (cg_f - cg_e);
         iq = iq_e + w * (iq_f - iq_e);
+        step = step_e + w * (step_f - step_e);
 
-        // Input error and the ripple of VSS against VDD
-        vin = V(SENSE, VREF) - vos;
+        // Trim code from the cell's own five pins, so the model drops in for the
+        // cell; each bit is its pin's share of the supply, bit 4 weighing -16.
+        // The supply is floored because source stepping ramps it from zero.
+        supply = max(V(VDD, VSS), 0.1);
+        code = (-16 * V(TRIM4, VSS) + 8 * V(TRIM3, VSS) + 4 * V(TRIM2, VSS)
+                + 2 * V(TRIM1, VSS) + V(TRIM0, VSS)) / supply;
+
+        // Input error with the trim's offset, and the ripple of VSS against VDD
+        vin = V(SENSE, VREF) - vos + code * step;
         vss_ripple = V(VSS, VDD) + vdd_op;
 
         // Stage 1: a1 / r1 into r1, c1 to VDD, c1v to VSS and Cc in series with Rz

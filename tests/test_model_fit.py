@@ -125,6 +125,35 @@ def test_operating_point_values(tmp_path):
         read_values(str(path), ["offset_v"])
 
 
+def test_trim_step_is_the_slope_through_code_0():
+    # Offsets falling 0.9 mV a code, with a bow that the two ends share
+    offsets = {code: 1e-3 - 0.9e-3 * code + 2e-7 * code * code for code in (-16, 0, 15)}
+    step = fit.trim_step(offsets)["step"]
+    print(f"step {step * 1e3:.4f} mV")
+    expected = (16 * 16 * 0.9e-3 + 15 * 15 * 0.9e-3 + 16 * 16 * 16 * 2e-7 - 15 * 15 * 15 * 2e-7) \
+        / (16 * 16 + 15 * 15)
+    assert step == pytest.approx(expected, rel=1e-9)
+    assert step == pytest.approx(0.9e-3, rel=0.01)
+
+
+def test_trim_step_that_does_not_raise_the_output_fails():
+    with pytest.raises(MeasureError, match="step came out"):
+        fit.trim_step({-16: 1e-3, 0: 1e-3, 15: 1e-3})
+    with pytest.raises(MeasureError, match="not code 0"):
+        fit.trim_step({-16: 2e-3, 15: 0.0})
+
+
+def test_trim_offsets_read_back_their_codes(tmp_path):
+    (tmp_path / "amplifier_low_code.txt").write_text("trim_code = -1.6e+01\noffset_v = 1.5e-02\n")
+    (tmp_path / "amplifier_high_code.txt").write_text("trim_code = 1.5e+01\noffset_v = -1.3e-02\n")
+    assert bench.trim_offsets(str(tmp_path), 1e-3) == {0: 1e-3, -16: 1.5e-2, 15: -1.3e-2}
+
+    # A deck whose pins give another code
+    (tmp_path / "amplifier_high_code.txt").write_text("trim_code = -1.0e+00\noffset_v = 2e-03\n")
+    with pytest.raises(MeasureError, match="read code -1, not 15"):
+        bench.trim_offsets(str(tmp_path), 1e-3)
+
+
 def test_deck_without_the_parameter_fails(tmp_path):
     with pytest.raises(MeasureError, match="no .param line sets iload"):
         bench.prepare(os.path.join(ROOT, "benches", "model", "pass_device.sp"),
@@ -189,7 +218,8 @@ def card(fast, eco):
 
 
 def mode_set(scale):
-    values = {**STAGE1, **STAGE2, "vos": 1e-3 * scale, "iq": 300e-6 * scale}
+    values = {**STAGE1, **STAGE2, "vos": 1e-3 * scale, "iq": 300e-6 * scale,
+              "step": 0.9e-3 * scale}
     values["a1"] *= scale
     return values
 
@@ -219,20 +249,25 @@ def model_response(values, freq):
     return np.array(result)
 
 
-@pytest.mark.parametrize("mode, scale", [(1, 1.0), (0, 0.5)])
-def test_compiled_model_matches_its_equations(spice_folder, mode, scale):
+def run_model(folder, params):
+    """Compile the model and run its PSR deck on the known card in folder."""
     openvaf = shutil.which("openvaf")
     assert openvaf, "openvaf is not on PATH"
-    osdi = spice_folder / "ground_regulator.osdi"
+    osdi = folder / "ground_regulator.osdi"
     subprocess.run([openvaf, os.path.join(ROOT, "model", "ground_regulator.va"), "-o",
                     str(osdi)], check=True, capture_output=True)
-    (spice_folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
-    run = spice_folder / "model"
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+    run = folder / "model"
     run.mkdir()
     (run / "model_card.sp").write_text(card(mode_set(1.0), mode_set(0.5)))
     bench.simulate(bench.prepare(os.path.join(ROOT, "benches", "model", "psr_model.sp"),
-                                 str(run), str(spice_folder / "header.sp"), "/dev/null",
-                                 {"mode": mode, "iload": 10e-3}))
+                                 str(run), str(folder / "header.sp"), "/dev/null", params))
+    return run
+
+
+@pytest.mark.parametrize("mode, scale", [(1, 1.0), (0, 0.5)])
+def test_compiled_model_matches_its_equations(spice_folder, mode, scale):
+    run = run_model(spice_folder, {"mode": mode, "iload": 10e-3})
 
     # The DC level is VREF less the offset of the selected mode
     op = read_values(str(run / "psr_model_op.txt"), ["output_v"])
@@ -244,3 +279,15 @@ def test_compiled_model_matches_its_equations(spice_folder, mode, scale):
     error = 20 * np.log10(np.abs(vectors["out"] / expected))
     print(f"largest error {np.abs(error).max():.4f} dB")
     assert np.abs(error).max() < 0.01
+
+
+@pytest.mark.parametrize("mode, scale, code", [(1, 1.0, -16), (1, 1.0, 15), (0, 0.5, -16),
+                                               (0, 0.5, 5)])
+def test_compiled_model_steps_with_the_trim_code(spice_folder, mode, scale, code):
+    run = run_model(spice_folder, {"mode": mode, "iload": 10e-3, "code": code})
+
+    # The code raises the DC level by its step, mode by mode
+    op = read_values(str(run / "psr_model_op.txt"), ["output_v"])
+    print(f"code {code:+d}: output {op['output_v']:.6f} V")
+    # The loop's finite gain leaves a few uV at the extreme codes
+    assert op["output_v"] == pytest.approx(0.95 - 1e-3 * scale + code * 0.9e-3 * scale, abs=3e-5)

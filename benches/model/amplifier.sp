@@ -5,7 +5,7 @@
 .include ../../circuit/pass_device.spice
 .include ../../circuit/output_capacitor.spice
 .include ../../circuit/trim_dac.spice
-.param mode=1 iload=10m
+.param mode=1 iload=10m code=0
 
 * Supplies, quiet until an analysis drives one
 vdd vdd 0 {vdd}
@@ -19,13 +19,18 @@ rmode mode_source mode 1k
 ven en_source vss {vdd}
 ren en_source en 1k
 
-* Trim code 0 through its source resistance
-vtrim trim_source vss 0
-rtrim4 trim_source trim4 1k
-rtrim3 trim_source trim3 1k
-rtrim2 trim_source trim2 1k
-rtrim1 trim_source trim1 1k
-rtrim0 trim_source trim0 1k
+* Trim code through its source resistance, two's complement
+.param unsigned={code+32}
+vtrim4 trim4_source vss {vdd*(floor(unsigned/16)-2*floor(unsigned/32))}
+vtrim3 trim3_source vss {vdd*(floor(unsigned/8)-2*floor(unsigned/16))}
+vtrim2 trim2_source vss {vdd*(floor(unsigned/4)-2*floor(unsigned/8))}
+vtrim1 trim1_source vss {vdd*(floor(unsigned/2)-2*floor(unsigned/4))}
+vtrim0 trim0_source vss {vdd*(unsigned-2*floor(unsigned/2))}
+rtrim4 trim4_source trim4 1k
+rtrim3 trim3_source trim3 1k
+rtrim2 trim2_source trim2 1k
+rtrim1 trim1_source trim1 1k
+rtrim0 trim0_source trim0 1k
 
 * Amplifier with its bias reference
 xbias vdd vss en mode ibn ibc ibp ith ikick en_buf en_bar mode_buf mode_bar bias_reference
@@ -100,5 +105,19 @@ ac dec 20 1k 100meg
 let stage1 = v(xdut.stage1) - v(vdd)
 let gate = v(gate) - v(vss)
 wrdata amplifier_vssr.dat stage1 gate
+
+* Read the offset at the extreme codes, and the code back from the pins
+alterparam code = -16
+reset
+op
+let trim_code = (-16*v(trim4) + 8*v(trim3) + 4*v(trim2) + 2*v(trim1) + v(trim0)) / v(vdd)
+let offset_v = v(fb) - v(vref)
+print trim_code offset_v > amplifier_low_code.txt
+alterparam code = 15
+reset
+op
+let trim_code = (-16*v(trim4) + 8*v(trim3) + 4*v(trim2) + 2*v(trim1) + v(trim0)) / v(vdd)
+let offset_v = v(fb) - v(vref)
+print trim_code offset_v > amplifier_high_code.txt
 .endc
 .end

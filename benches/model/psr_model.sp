@@ -1,7 +1,7 @@
 * Ground regulator model PSR from VSS
 
 .include model_card.sp
-.param mode=1 iload=10m
+.param mode=1 iload=10m code=0
 
 * Supplies, VSS carries the ripple
 vdd vdd 0 {vdd}
@@ -15,8 +15,21 @@ rmode mode_source mode 1k
 ven en_source vss {vdd}
 ren en_source en 1k
 
+* Trim code through its source resistance, two's complement
+.param unsigned={code+32}
+vtrim4 trim4_source vss {vdd*(floor(unsigned/16)-2*floor(unsigned/32))}
+vtrim3 trim3_source vss {vdd*(floor(unsigned/8)-2*floor(unsigned/16))}
+vtrim2 trim2_source vss {vdd*(floor(unsigned/4)-2*floor(unsigned/8))}
+vtrim1 trim1_source vss {vdd*(floor(unsigned/2)-2*floor(unsigned/4))}
+vtrim0 trim0_source vss {vdd*(unsigned-2*floor(unsigned/2))}
+rtrim4 trim4_source trim4 1k
+rtrim3 trim3_source trim3 1k
+rtrim2 trim2_source trim2 1k
+rtrim1 trim1_source trim1 1k
+rtrim0 trim0_source trim0 1k
+
 * Model and load
-ndut vdd vss vssr vssr vref mode en ground_regulator_fit
+ndut vdd vss vssr vssr vref mode en trim4 trim3 trim2 trim1 trim0 ground_regulator_fit
 iload vdd vssr {iload}
 
 .control

@@ -300,6 +300,10 @@ trim_flow runs it through OpenROAD-flow-scripts (flow/trim_control/) and reads
 the route violations and the slow and fast slacks from the flow's final
 reports. The planted fault trim_shadow_every_edge must fail the row
 trim_logic_bench. The trim DAC is not designed and stands in signoff/pending.
+The command bench trim_extremes (measure/trim_extremes.py) runs
+benches/psr.sp, loop.sp and iq.sp at trim codes -16, 0 and +15, in the
+binding rows' modes and loads, at ss_hot and ff_cold; its rows hold the
+largest move from code 0 to 1 dB, 2 deg and 2 %.
 The sign-off prints logic, liberty, arcs and reference as not applicable.
 
 ## Files
