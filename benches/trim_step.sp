@@ -24,7 +24,7 @@ ren en_source en 1k
 xdut vdd vss vssr vssr vref mode en trim4 trim3 trim2 trim1 trim0 ground_regulator
 iload vdd vssr {iload}
 .nodeset v(vssr)={vdd-0.95} v(xdut.gate)={0.44+13*iload}
-+ v(xdut.xamp.stage1)={vdd-0.5-23*iload} v(xdut.cascode)={vdd-0.52+9*iload}
++ v(xdut.stage1)={vdd-0.5-23*iload} v(xdut.cascode)={vdd-0.52+9*iload}
 + v(xdut.xamp.replica)={vdd-0.97-3*iload}
 
 * reset, released at 0.2 us

@@ -18,13 +18,17 @@ xeco_switch OUT MODE_BAR eco VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.1
 
 * Copy a tail unit into a diode of unit fingers
 * The step is the unit current over gm1. A copy of the tail current holds it
-* within 0.84 to 1.3 of its tt value over the corners, where a copy of the sink
+* within 0.84 to 1.6 of its tt value over the corners, where a copy of the sink
 * bias, which rises with temperature in eco mode, spreads it 0.72 to 1.8. The
 * copy drives a tenth of the input pair from VREF, so that its drain sits at
 * the tail node's voltage in every mode and corner.
 xref ref_tail IBP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ one tail unit, 10 uA fast
 xref_pair ref_n VREF ref_tail ref_tail sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ a tenth of xm2 at its current density
 xunit_diode ref_foot ref_n VSS VSS sg13_lv_nmos w=72u l=8u ng=72 ad=12.96p as=12.96p pd=92.52u ps=92.52u $ 72 unit fingers, 0.14 uA each fast, sets the step
+xunit_fast ref_fast ref_n VSS VSS sg13_lv_nmos w=3u l=8u ng=3 ad=0.57p as=0.68p pd=3.76u ps=4.76u $ three more unit fingers in fast mode, 4 % less step than eco
+xunit_fast_switch ref_foot mode_buf ref_fast VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ on in fast mode
+xmode_n mode_buf MODE_BAR VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmode_p mode_buf MODE_BAR VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xunit_casc ref_n IBC ref_foot VSS sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ drain of the diode at the units' drain voltage
 xwire_ref_n ref_n VSS cparasitic c=40f $ line along the unit row
 

@@ -165,6 +165,17 @@ def printed(folder, log="post.log", names=()):
     return read_values(os.path.join(folder, log), names)
 
 
+def logged(path, names):
+    """Figures printed as 'name = number' among a command's progress lines."""
+    with open(path) as handle:
+        values = {name: float(value) for name, value in
+                  re.findall(r"^(\w+) = (\S+)$", handle.read(), re.M)}
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise DatasheetError(f"{path}: no value for {', '.join(missing)}")
+    return values
+
+
 def figure_of(folder, name, log="post.log"):
     return printed(folder, log, [name])[name]
 
@@ -239,6 +250,36 @@ def current_table(runs, name):
                      f"mean {errors.mean():+.2f} mV, sigma {errors.std(ddof=1):.2f} mV"])
     return simple_table("Currents and matching (transistors, extracted core)",
                         ["figure", "value"], rows, name)
+
+
+def trim_table(runs, name):
+    """Trim step and range at each corner, and the trimmed spread at tt."""
+    rows = []
+    for corner in CORNERS:
+        cells = [corner]
+        for mode in (1, 0):
+            values = printed(spec_folder(runs, "trim_sweep", f"{corner}_iload_0.005_mode_{mode}"),
+                             names=["step_mv", "range_up_mv", "range_down_mv", "smallest_step_mv"])
+            cells += [f"{values['step_mv']:.3f}",
+                      f"-{values['range_down_mv']:.1f} to +{values['range_up_mv']:.1f}",
+                      f"{values['smallest_step_mv']:.3f}"]
+        rows.append(cells)
+    header = ["corner", "step, fast (mV)", "range, fast (mV)", "smallest step, fast (mV)",
+              "step, eco (mV)", "range, eco (mV)", "smallest step, eco (mV)"]
+    table = simple_table("Output trim, 5 mA load (transistors, extracted core)", header, rows, name)
+
+    # Spread of the 30 mismatch samples before and after the trim search
+    rows = []
+    for mode, label in ((1, "fast"), (0, "eco")):
+        folders = runs_of(runs, "trim_search", f"tt_iload_0.005_mode_{mode}_sample_")
+        samples = [logged(os.path.join(folder, "command.log"),
+                          ["untrimmed_error_mv", "trimmed_error_mv"]) for folder in folders]
+        for key, text in (("untrimmed_error_mv", "untrimmed"), ("trimmed_error_mv", "trimmed")):
+            errors = np.array([sample[key] for sample in samples])
+            rows.append([f"VDD - VSSR - 0.95 V, {text}, {label} mode, {len(errors)} samples, tt",
+                         f"mean {errors.mean():+.2f} mV, 3 sigma {3 * errors.std(ddof=1):.2f} mV"])
+    return table + "\n" + simple_table("Trim search (transistors, extracted core)",
+                                       ["figure", "value"], rows, name)
 
 
 def spec_folder(runs, bench, run):
@@ -325,7 +366,8 @@ def write_datasheet(runs, name, out, configs=SIGNOFF):
     """Every table and plot into out, or nothing when any of them fails."""
     tables = {"datasheet_results.rst": results_table(runs, name, configs),
               "datasheet_model.rst": model_table(runs, name),
-              "datasheet_currents.rst": current_table(runs, name)}
+              "datasheet_currents.rst": current_table(runs, name),
+              "datasheet_trim.rst": trim_table(runs, name)}
     figures = {"datasheet_psr.png": psr_plot(runs, name),
                "datasheet_transients.png": transients_plot(runs, name)}
 

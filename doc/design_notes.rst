@@ -1053,18 +1053,67 @@ found and fixed in turn:
    current, and the step follows only the pair's gm1 / ID. The eco step at
    ss_cold was still 0.78 mV (0.81 of tt), because the unit diode's drain at
    its gate voltage (0.24 to 0.34 V at ss_cold) gave 6 to 8 % more current
-   than the units at the folding nodes' voltage. L of 8 um in place of 4 um
-   changed this by less than 1 %.
+   than the units at 0.13 to 0.18 V. L of 8 um in place of 4 um changed this
+   by less than 1 %.
 #. A cascode on the unit diode, biased from IBC like the stage 1 cascodes,
-   holds the diode's drain near the folding nodes' voltage. The steps are now
-   0.971 (eco) and 0.961 mV (fast) at tt, at least 0.821 mV at ff_cold, and
-   at most 1.50 mV at ff_hot in eco mode. The smallest range is +12.29 mV
-   (ff_cold, eco), and the smallest single step 0.81 mV, at the carry into
-   bit 4.
+   holds the diode's drain near the units' drains. The eco step at ss_cold
+   rose to 0.88 of its tt value.
 
 The remaining spread is gm1 / ID of the pair, which rises 12 to 17 % at the
 cold corners. A step that tracked it exactly would need a current that falls
-with temperature, which the design does not make.
+with temperature, which the design does not make. With the units moved above
+the cascodes (next entry) and 72 unit fingers in the diode, the schematic
+sweep reads 0.985 mV (fast) and 0.970 mV (eco) at tt, at least 0.82 mV at
+ff_cold in eco mode, and up to 1.5 mV at ff_hot in eco mode. The CI run gives
+the sign-off's figures on the extracted amplifier.
+
+Trim DAC on the folding nodes
+-----------------------------
+
+With the units sinking from the folding nodes, the phase margin at ff_cold,
+eco mode, 10 mA fell from 60.7 to 38.6 deg (``signoff sim ... loop --corner
+ff_cold``, extracted amplifier), and 41 of 120 mismatch samples at that
+corner fell below 45 deg. An AC run of the DAC alone read 205 fF on each
+folding node, 180 fF of it from the 16 units of bit 4 behind their on switch.
+In eco mode the folding node sees about 17 kohm into the cascode, so the
+folding pole fell by half. Cutting the units' junction areas gained only
+3 deg, and narrower units still left 134 fF.
+
+The units now sink from stage 1's output and from the mirror node, each side
+through a cascode biased from IBC. At DC a current there has the same effect
+as on the folding node below it. The 0.2 pF sits behind the cascodes, and the
+cascodes' sources hold the units' drains near 0.1 to 0.2 V, where the unit
+diode's drain is. The load mirror now carries the 16 units of each side at
+code 0. The phase margin at ff_cold reads 61.4 deg in eco mode at 10 mA and
+46.6 deg in fast mode at 0.5 mA (46.82 deg in the CI run of commit 6e37631,
+before the trim).
+
+Rejection at the extreme trim codes
+-----------------------------------
+
+The rows trim_extremes_* compare each binding figure at codes -16 and +15
+with code 0. Two placements of the DAC were run at ss_hot and ff_cold
+(``signoff sim signoff/regulator.toml trim_extremes``):
+
+#. Units on the folding nodes, with PMOS sources returning their common
+   current: PSR at 1 MHz moved 10.7 dB at ss_hot (worst loss 4.8 dB at code
+   -16), and the eco phase margin moved 7.3 deg at ff_cold.
+#. Units above the cascodes, as now: PSR at 1 MHz moves 19.1 dB at ss_hot,
+   PSR at 100 kHz in eco mode 11.5 dB, and the eco phase margin 4.9 deg. At
+   ff_cold, fast mode, 10 mA, PSR at 1 MHz reads -42.5, -44.6 and -47.5 dB at
+   codes -16, 0 and +15.
+
+The move is about linear in the code and has the same sign in both
+placements, which points at the imbalance of up to 15 uA that a code sets
+between the two stage 1 branches. Part of it is the output level itself.
+With code 0 and VREF shifted as far as the extreme codes move the output at
+ss_hot (0.931 and 0.968 V in place of 0.95 V, stage 1 balanced), PSR at
+1 MHz in fast mode at 10 mA reads -44.5, -47.3 and -53.2 dB, a move of
+5.8 dB, and 1.2 dB at 10 MHz (``signoff sim ... psr --corner ss_hot`` with the
+deck's VREF edited in a scratch copy). At 1.15 V the pass device has 0.2 V
+across it, and 19 mV more or less changes its gm ro, which the cancellation
+follows. No trim that moves the output by the code avoids that part. The rest
+is not isolated yet, and the four rows stand in signoff/pending.
 
 Open observations
 -----------------

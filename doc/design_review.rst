@@ -13,7 +13,8 @@ the README (error amplifier, pass device and output capacitor extracted from
 their layouts, idle load extracted from its layout, bias reference as a
 schematic), unless the row says otherwise. For the rows R5 and R6 that run is the CI run
 of commit 6e37631.
-The findings R4-3 and R4-4 concern the output trim, which is not built yet.
+For the rows R4-3 and R4-4, on the output trim, that run is the CI run named
+in the README for this release.
 
 .. list-table::
    :header-rows: 1
@@ -247,6 +248,27 @@ The findings R4-3 and R4-4 concern the output trim, which is not built yet.
        sits 50 to 55 mV below VSSR at the slow corners at 10 mA.
      - row replica_vds (ss_cold and ff_hot, 0.5 and 10 mA, reported); rows
        psr_1mhz_fast_light (0.5 and 3 mA) and psr_1mhz_fast_cancelled.
+     - yes
+   * - R4-3
+     - A trim DAC that follows the sink bias gives an eco step 0.4 times the
+       fast step, so eco mode reaches only about 5 mV.
+     - serious
+     - The unit current copies one tail unit, held at the tail node's voltage
+       by a tenth of the input pair, so the step follows gm1 / ID of the pair.
+       MODE adds four fingers to the three of each unit in eco mode, by the
+       ratio of the tail current (14.6) to gm1 (6.2), and three fingers to the
+       unit diode in fast mode. The trim search runs in both modes.
+     - rows trim_step (tt), trim_range_up and trim_range_down (five corners),
+       both modes; row trim_trimmed_3sigma in both modes.
+     - yes
+   * - R4-4
+     - The trim's step and range contradict each other: code +15 at 0.6 mV
+       reaches only 9 mV.
+     - moderate
+     - The step is set near 0.95 mV at tt, so code +15 reaches 12 mV where
+       the step is smallest (ff_cold, 0.82 mV). doc/design_notes.rst, "Trim
+       step over the corners", gives the spread.
+     - rows trim_step and trim_range_up.
      - yes
    * - R4-5
      - The CI budget does not hold with the new items: single runs of

@@ -112,6 +112,14 @@ def test_current_table():
     assert datasheet.current_table(RUN, NAME) == expected
 
 
+def test_trim_table():
+    table = datasheet.trim_table(RUN, NAME)
+    assert "list-table:: Output trim, 5 mA load (transistors, extracted core), from the test run" in table
+    assert rows(("tt", "0.910", "-14.6 to +13.7", "0.860", "0.900", "-14.4 to +13.5", "0.850")) in table
+    assert rows(("VDD - VSSR - 0.95 V, trimmed, fast mode, 3 samples, tt",
+                 "mean +0.00 mV, 3 sigma 1.04 mV")) in table
+
+
 @pytest.mark.parametrize("first, second, where", [(2.5, 1.0, "a"), (1.0, 2.5, "b")])
 def test_worst_is_the_largest_in_either_order(tmp_path, first, second, where):
     for run, value in (("a", first), ("b", second)):
@@ -159,6 +167,12 @@ FAULTS = {
                               DatasheetError,
                               "no run of mismatch starting 'tt_iload_0.005_mode_0_'"),
     "missing plot data": ("none", "", MeasureError, "psr_model.dat not found"),
+    "missing trim sweep": ("delete", "regulator/spec/trim_sweep/ff_cold_iload_0.005_mode_0",
+                           DatasheetError, "no run folder .*trim_sweep/ff_cold"),
+    "missing trimmed error": ("replace",
+                              "regulator/spec/trim_search/tt_iload_0.005_mode_1_sample_2/command.log",
+                              "trimmed_error_mv", "trimmed_mv", DatasheetError,
+                              "no value for .*trimmed_error_mv"),
 }
 
 
