@@ -89,7 +89,7 @@ datasheet: $(VENV)/plot-ready
 	$(PYTHON) doc/datasheet.py --runs $(RUNS) --name "$(RUN_NAME)"
 
 # Hold the codes that the trim search finds at tt at the other corners
-# (about 25 minutes of one core a corner), and record the result in doc/trim_drift.rst
+# (about 9 minutes and 65 core-minutes on 8 cores), and record the result in doc/trim_drift.rst
 trim-drift: venv layout model
 	$(PYTHON) -m measure.trim_drift
 

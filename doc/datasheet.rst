@@ -10,9 +10,10 @@ ground ripple. It needs no off-chip capacitor.
 
 MODE selects one of two bias settings. Fast mode rejects ripple at 1 MHz.
 Eco mode draws about a sixth of the quiescent current and still rejects
-ripple at 100 kHz. The design has no logic yet: MODE and EN are pins,
-buffered by transistor inverters inside the bias reference. The output trim,
-whose control logic will be the first, is left to a later release.
+ripple at 100 kHz. MODE and EN are pins, buffered by transistor inverters
+inside the bias reference. A 5-bit output trim moves VDD - VSSR in steps of
+about 0.95 mV, loaded through a small serial port (trim_control) that is
+hardened in the kit's standard cells.
 
 Block diagram
 -------------
@@ -93,6 +94,10 @@ Pins
      - VSS or VDD
      - high enables; low turns the bias off, stage 1 to VDD and the pass gate
        to VSS
+   * - TRIM4 to TRIM0
+     - input
+     - VSS or VDD
+     - output trim code, two's complement, 0 untrimmed, from trim_control
 
 Operating conditions
 --------------------
@@ -227,6 +232,83 @@ fitted trim step at 10 mA as trim_step_fast_mv and trim_step_eco_mv; at tt
 they came out as 0.959 and 0.971 mV in a ``signoff sim`` run of the model
 bench on the extracted core.
 
+Output trim
+-----------
+
+The trim DAC sinks a copy of the input pair's tail current, in units, from
+both sides of stage 1 above its cascodes. The two sides differ by twice the
+code in units, which acts as an input offset of stage 1. A unit copies one
+tail unit, so the step follows gm1 / ID of the pair and grows with
+temperature. MODE adds unit fingers in eco mode, so the step is nearly the
+same in both modes.
+
+.. include:: datasheet_trim.rst
+
+The trim search (bench trim_search) trims each of 30 mismatch samples at tt
+from its error at code 0 and its own step, and checks the code it finds. A
+part trimmed at tt and held at the other corners drifts as doc/trim_drift.rst
+records (``make trim-drift``).
+
+trim_control (rtl/trim_control.sv) loads the code. Shift the five bits in,
+MSB first on SDI, on SCK rising edges with LD low, then give one SCK rising
+edge with LD high. RST_N low clears the code to 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - RST_N
+     - input
+     - low clears the shift and shadow registers to code 0 at once
+   * - SCK
+     - input
+     - serial clock, up to 50 MHz, rising edge active
+   * - SDI
+     - input
+     - serial data, MSB first
+   * - LD
+     - input
+     - high at an SCK rising edge loads TRIM from the shift register, which holds
+   * - SDO
+     - output
+     - bit 4 of the shift register, for read-back
+   * - TRIM[4:0]
+     - output
+     - the code, to the regulator's TRIM pins
+
+.. list-table:: Serial timing at the pins, 5 % derate, slow and fast corners
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Max
+   * - SCK period
+     - 20 ns
+     -
+   * - SDI and LD setup to SCK rising
+     - 8 ns
+     -
+   * - SDI and LD hold after SCK rising
+     - 1 ns
+     -
+   * - RST_N release before SCK rising (recovery)
+     - 8 ns
+     -
+   * - RST_N release after SCK rising (removal)
+     - 1 ns
+     -
+   * - SCK rising to SDO valid
+     -
+     - 12 ns
+   * - SCK rising to SDO change
+     - 1 ns
+     -
+   * - SCK rising to TRIM valid
+     -
+     - 12 ns
+
 Transient response
 ------------------
 
@@ -288,16 +370,4 @@ A chip that carries the IP therefore keeps 7,500 um2 of MIM for itself.
 What is not done
 ----------------
 
-The output trim is not built. signoff/pending holds the five locked rows of
-its control logic (the self-checking bench, the reset test, and the flow's
-route violations and setup and hold slack), the trim DAC, the control logic
-and the logic's planted fault, so the regulator's sign-off ends SIGNOFF OPEN.
-Every other row of the specification is met in the run named in the tables.
-The bias reference is not drawn, so its wiring is estimated, not extracted.
-
-The load returning 0.2 us after a release from 10 mA misses 200 mV at the
-slow corners and at ff_hot with VDD at 1.15 V, and the step from 10 uA to
-10 mA misses it at ff_hot with VDD at 1.15 V (rows load_release,
-load_release_low_supply and load_step_from_idle_low_supply, in
-signoff/pending with their figures). Holds of 0.5 and 2 us meet it at every
-corner.
+WHAT_NOT_DONE

@@ -1112,8 +1112,13 @@ ss_hot (0.931 and 0.968 V in place of 0.95 V, stage 1 balanced), PSR at
 5.8 dB, and 1.2 dB at 10 MHz (``signoff sim ... psr --corner ss_hot`` with the
 deck's VREF edited in a scratch copy). At 1.15 V the pass device has 0.2 V
 across it, and 19 mV more or less changes its gm ro, which the cancellation
-follows. No trim that moves the output by the code avoids that part. The rest
-is not isolated yet, and the four rows stand in signoff/pending.
+follows. The same shifts move the phase margin in eco mode at 10 mA from
+63.9 to 66.3 and 60.4 deg, 3.6 deg against the row's 2 deg (loop deck edited
+the same way). No trim that moves the output by the code avoids that part,
+so at ss_hot the rows trim_extremes_psr_1mhz, trim_extremes_psr_10mhz and
+trim_extremes_phase_margin cannot be met by any placement of the DAC. The
+part that the DAC adds is not isolated yet, and the four rows stand in
+signoff/pending.
 
 Open observations
 -----------------
@@ -1124,6 +1129,12 @@ deals with them.
 * The folding nodes sit at 0.12 V at ff_cold in eco mode, close to the edge
   of saturation of the sinks at their eco current. psr_dc in eco mode reads
   -63.2 dB or better there (CI sign-off run, extracted amplifier).
+* The trim's rows are met with thin margins: the range from code 0 to +15 at
+  ff_cold in eco mode, the step at tt in fast mode against its 1.0 mV, the
+  trimmed three sigma in eco mode (quantisation alone gives about 0.87 of a
+  step), and the excursion after a step up at ff_cold, about 0.9 of a step,
+  where the DAC's switching first kicks VDD - VSSR the other way for a few ns.
+  The CI run's figures are in the README.
 * The extracted amplifier has 69 fF from the zero node to VSS, from the
   bottom plates of Cc. Above the lag zero it couples VSS into stage 1
   through Cc, and it is included in every extracted figure above.

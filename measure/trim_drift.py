@@ -32,10 +32,13 @@ def run_corner(corner, codes=None):
     if codes:
         env["TRIM_CODES"] = codes
     print(f"trim drift: {'holding codes' if codes else 'searching'} at {corner}", flush=True)
+    # The rows of trim_search hold at tt only, so signoff sim may end non-zero
+    # at the other corners; every sample's own figures are checked instead.
     result = subprocess.run(["signoff", "sim", CONFIG, "trim_search", "--corner", corner],
                             cwd=ROOT, env=env, capture_output=True, text=True)
-    if result.returncode:
-        sys.exit(f"trim drift: signoff sim at {corner} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    if not os.path.isdir(RUNS):
+        sys.exit(f"trim drift: signoff sim at {corner} made no run folders:\n"
+                 f"{result.stdout[-2000:]}{result.stderr[-2000:]}")
     figures = {mode: {} for mode in MODES}
     for name in os.listdir(RUNS):
         match = FOLDER.search(name)
@@ -45,7 +48,8 @@ def run_corner(corner, codes=None):
         with open(os.path.join(RUNS, name, "command.log")) as handle:
             values = dict(re.findall(r"^(\w+) = (\S+)$", handle.read(), re.M))
         if "trimmed_error_mv" not in values or "code" not in values:
-            sys.exit(f"trim drift: {name} printed no trimmed error or code")
+            sys.exit(f"trim drift: {name} printed no trimmed error or code; signoff sim said:\n"
+                     f"{result.stdout[-2000:]}")
         figures[mode][seed] = {key: float(value) for key, value in values.items()}
     for mode, samples in figures.items():
         if len(samples) != SAMPLES:
@@ -90,7 +94,7 @@ def main():
     ]
     for corner in CORNERS:
         cells = ["{:+.2f} to {:+.2f}".format(*spread(results[corner][mode])) for mode in MODES]
-        lines.append(f"{corner:<8}  {cells[0]:<16}  {cells[1]:<16}")
+        lines.append(f"{corner:<8}  {cells[0]:<16}  {cells[1]}")
     lines += ["========  ================  ================", ""]
     with open(RECORD, "w") as handle:
         handle.write("\n".join(lines))

@@ -210,18 +210,7 @@ With the ro path cancelled, neither the capacitor returned to VSS nor four
 times Cc fails the specification's own rows any more (design notes, "Faults
 that the cancellation hides"), so both gate on the project's cancelled rows.
 
-signoff/pending holds the output trim's DAC, which is not designed, and the
-three transient rows above that are missed. The trim's control logic, its
-benches, its flow and its planted fault are built, and its five locked rows
-were met in `signoff sim` runs of the benches trim_logic and trim_flow (not yet
-in a CI run). Every other row is built and met.
-
-The rows trim_settling and trim_excursion came after that run. In `signoff
-sim` runs of the bench trim_step at each corner, on the commit that added it
-(bias reference and trim DAC as schematics, the other blocks extracted), each
-code step of 0.85 to 1.15 mV settles into 0.2 mV of its new level within 14
-ns, but the step up overshoots its new level by 1.11 steps at ff_cold (0.54
-at tt), so trim_excursion misses its limit of 1 step there.
+PENDING_PARAGRAPH
 
 ## Ports of ground_regulator
 
@@ -234,9 +223,52 @@ at tt), so trim_excursion misses its limit of 1 step there.
 | VREF | input | VDD - 0.95 V | reference, drives a PMOS gate |
 | MODE | input | VSS or VDD | high selects fast bias, low selects eco bias |
 | EN | input | VSS or VDD | high enables; low turns the bias off, the stage 1 output to VDD and the pass gate to VSS |
+| TRIM4 to TRIM0 | input | VSS or VDD | output trim code, two's complement, 0 untrimmed; CMOS inverter inputs |
 
 SENSE must be joined to VSSR at the load. The loop bench opens the loop
 between the two pins with a zero-volt probe.
+
+## Output trim
+
+Each code step moves VDD - VSSR by about 0.95 mV at tt in either mode, from
+code -16 (lowest) to +15 (highest). A positive code raises VDD - VSSR. The
+step follows gm1 / ID of the input pair, so it is about 0.82 mV at the cold
+fast corner and up to 1.5 mV at ff_hot in eco mode. The trim DAC sinks a
+current from each side of stage 1, above its cascodes, and MODE changes the
+number of unit fingers so that the step stays the same in both modes. Trim
+a part at tt in the mode it will run in: read VDD - VSSR at code 0, divide
+the error by the step, round, and load the code. doc/trim_drift.rst gives
+how far a part trimmed at tt moves at the other corners (`make trim-drift`).
+
+The code comes from trim_control (rtl/trim_control.sv), a serial port in
+the digital domain. It is hardened by the kit's OpenROAD flow, and its
+outputs TRIM[4:0] drive the pins of the same names.
+
+| pin | direction | function |
+|---|---|---|
+| RST_N | input | low clears the shift and shadow registers to code 0 at once |
+| SCK | input | serial clock, up to 50 MHz, rising edge active |
+| SDI | input | serial data, the code's MSB first |
+| LD | input | high at an SCK rising edge loads the shadow register from the shift register, which then holds |
+| SDO | output | bit 4 of the shift register, for read-back and chaining |
+| TRIM[4:0] | output | the shadow register, to the regulator's TRIM pins |
+
+To load a code, shift its five bits in on five SCK edges with LD low, then
+give one SCK edge with LD high. TRIM changes once on that edge, however long
+LD stays high. The flow's constraints, with a 5 % derate at the slow and
+fast corners, give the interface below, referred to the SCK rising edge at
+the pins.
+
+| parameter | min | max |
+|---|---|---|
+| SCK period | 20 ns | |
+| SDI and LD setup to SCK rising | 8 ns | |
+| SDI and LD hold after SCK rising | 1 ns | |
+| RST_N release before SCK rising (recovery) | 8 ns | |
+| RST_N release after SCK rising (removal) | 1 ns | |
+| SCK rising to SDO valid | | 12 ns |
+| SCK rising to SDO change | 1 ns | |
+| SCK rising to TRIM valid | | 12 ns |
 
 ## Use
 
@@ -307,7 +339,7 @@ trim_logic runs its self-checking bench and its reset test in Icarus, and
 trim_flow runs it through OpenROAD-flow-scripts (flow/trim_control/) and reads
 the route violations and the slow and fast slacks from the flow's final
 reports. The planted fault trim_shadow_every_edge must fail the row
-trim_logic_bench. The trim DAC is not designed and stands in signoff/pending.
+trim_logic_bench.
 The command bench trim_extremes (measure/trim_extremes.py) runs
 benches/psr.sp, loop.sp and iq.sp at trim codes -16, 0 and +15, in the
 binding rows' modes and loads, at ss_hot and ff_cold; its rows hold the
