@@ -1,7 +1,7 @@
 * Ground regulator output across the trim codes
 
 .include ../circuit/ground_regulator.spice
-.param mode=1 iload=5m code=0
+.param mode=1 iload=5m
 
 * supplies
 vdd vdd 0 {vdd}
@@ -16,12 +16,15 @@ ven en_source vss {vdd}
 ren en_source en 1k
 
 * trim code through its source resistance, two's complement
-.param unsigned={code+32}
-vtrim4 trim4_source vss {vdd*(floor(unsigned/16)-2*floor(unsigned/32))}
-vtrim3 trim3_source vss {vdd*(floor(unsigned/8)-2*floor(unsigned/16))}
-vtrim2 trim2_source vss {vdd*(floor(unsigned/4)-2*floor(unsigned/8))}
-vtrim1 trim1_source vss {vdd*(floor(unsigned/2)-2*floor(unsigned/4))}
-vtrim0 trim0_source vss {vdd*(unsigned-2*floor(unsigned/2))}
+* The pins count the code up from -16 to +15, one code every hold from settle
+* on, with 1 ns edges. Bit k of a binary count is a square wave of period
+* 2^(k+1) holds, and bit 4 starts high, because code -16 is 10000.
+.param settle=4u hold=0.6u edge=1n
+vtrim0 trim0_source vss pulse(0 {vdd} {settle+hold} {edge} {edge} {hold-edge} {2*hold})
+vtrim1 trim1_source vss pulse(0 {vdd} {settle+2*hold} {edge} {edge} {2*hold-edge} {4*hold})
+vtrim2 trim2_source vss pulse(0 {vdd} {settle+4*hold} {edge} {edge} {4*hold-edge} {8*hold})
+vtrim3 trim3_source vss pulse(0 {vdd} {settle+8*hold} {edge} {edge} {8*hold-edge} {16*hold})
+vtrim4 trim4_source vss pulse({vdd} 0 {settle+16*hold} {edge} {edge} {16*hold-edge} {32*hold})
 rtrim4 trim4_source trim4 1k
 rtrim3 trim3_source trim3 1k
 rtrim2 trim2_source trim2 1k
@@ -35,19 +38,15 @@ iload vdd vssr {iload}
 + v(xdut.stage1)={vdd-0.5-23*iload} v(xdut.cascode)={vdd-0.52+9*iload}
 + v(xdut.xamp.replica)={vdd-0.97-3*iload}
 
+* Solve with KLU, several times faster than the default solver on this netlist
+.options klu
+
 .control
-* Step the code from -16 to +15, one operating point each
-let codes = vector(32) - 16
-let outputs = vector(32)
-let index = 0
-while index < 32
-  let next = codes[index]
-  alterparam code = $&next
-  reset
-  op
-  let outputs[index] = v(vdd) - v(vssr)
-  let index = index + 1
-end
-print codes outputs > trim_sweep.txt
+set wr_singlescale
+set wr_vecnames
+tran 20n 23.2u
+let vout = v(vdd) - v(vssr)
+let code = (v(trim0_source) + 2 * v(trim1_source) + 4 * v(trim2_source) + 8 * v(trim3_source) - 16 * v(trim4_source)) / v(vdd)
+wrdata trim_sweep.dat vout code
 .endc
 .end

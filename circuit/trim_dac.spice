@@ -2,16 +2,11 @@
 
 * One unit: three fingers in fast mode, seven in eco mode
 * The tail current falls 14.6 to 1 from fast to eco mode and gm1 only 6.2 to
-* 1, so eco mode adds four fingers and the step stays near one size in both.
-.subckt trim_dac_cell OUT GATE MODE_BAR VSS
-xfast1 OUT GATE VSS VSS sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same finger as the unit diode
-xfast2 OUT GATE VSS VSS sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xfast3 OUT GATE VSS VSS sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xeco1 eco GATE VSS VSS sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xeco2 eco GATE VSS VSS sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xeco3 eco GATE VSS VSS sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xeco4 eco GATE VSS VSS sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xeco_switch OUT MODE_BAR eco VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ L 0.5u, low leak at ff_hot
+* 1, so eco mode turns on four more fingers and the step stays near one size
+* in both.
+.subckt trim_dac_cell OUT GATE GATE_ECO VSS
+xfast OUT GATE VSS VSS sg13_lv_nmos w=3u l=8u ng=3 ad=0.57p as=0.68p pd=3.76u ps=4.76u $ fingers of the unit diode, 1u by 8u
+xeco OUT GATE_ECO VSS VSS sg13_lv_nmos w=4u l=8u ng=4 ad=0.76p as=0.76p pd=5.52u ps=5.52u $ gate at VSS in fast mode
 .ends trim_dac_cell
 
 .subckt trim_dac VDD VSS IBP IBC VREF STAGE1 MIRROR TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MODE_BAR
@@ -29,49 +24,52 @@ xunit_fast ref_fast ref_n VSS VSS sg13_lv_nmos w=3u l=8u ng=3 ad=0.57p as=0.68p 
 xunit_fast_switch ref_foot mode_buf ref_fast VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ on in fast mode
 xmode_n mode_buf MODE_BAR VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmode_p mode_buf MODE_BAR VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xeco_on ref_eco MODE_BAR ref_n VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ eco fingers' gates to the diode in eco mode
+xeco_off ref_eco mode_buf VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ and to VSS in fast mode
 xunit_casc ref_n IBC ref_foot VSS sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ drain of the diode at the units' drain voltage
 xwire_ref_n ref_n VSS cparasitic c=40f $ line along the unit row
+xwire_ref_eco ref_eco VSS cparasitic c=40f
 
 * Units, 2^k for bit k
-xb4_0 bit4 ref_n MODE_BAR VSS trim_dac_cell
-xb4_1 bit4 ref_n MODE_BAR VSS trim_dac_cell
-xb4_2 bit4 ref_n MODE_BAR VSS trim_dac_cell
-xb4_3 bit4 ref_n MODE_BAR VSS trim_dac_cell
-xb4_4 bit4 ref_n MODE_BAR VSS trim_dac_cell
-xb4_5 bit4 ref_n MODE_BAR VSS trim_dac_cell
-xb4_6 bit4 ref_n MODE_BAR VSS trim_dac_cell
-xb4_7 bit4 ref_n MODE_BAR VSS trim_dac_cell
-xb4_8 bit4 ref_n MODE_BAR VSS trim_dac_cell
-xb4_9 bit4 ref_n MODE_BAR VSS trim_dac_cell
-xb4_10 bit4 ref_n MODE_BAR VSS trim_dac_cell
-xb4_11 bit4 ref_n MODE_BAR VSS trim_dac_cell
-xb4_12 bit4 ref_n MODE_BAR VSS trim_dac_cell
-xb4_13 bit4 ref_n MODE_BAR VSS trim_dac_cell
-xb4_14 bit4 ref_n MODE_BAR VSS trim_dac_cell
-xb4_15 bit4 ref_n MODE_BAR VSS trim_dac_cell
-xb3_0 bit3 ref_n MODE_BAR VSS trim_dac_cell
-xb3_1 bit3 ref_n MODE_BAR VSS trim_dac_cell
-xb3_2 bit3 ref_n MODE_BAR VSS trim_dac_cell
-xb3_3 bit3 ref_n MODE_BAR VSS trim_dac_cell
-xb3_4 bit3 ref_n MODE_BAR VSS trim_dac_cell
-xb3_5 bit3 ref_n MODE_BAR VSS trim_dac_cell
-xb3_6 bit3 ref_n MODE_BAR VSS trim_dac_cell
-xb3_7 bit3 ref_n MODE_BAR VSS trim_dac_cell
-xb2_0 bit2 ref_n MODE_BAR VSS trim_dac_cell
-xb2_1 bit2 ref_n MODE_BAR VSS trim_dac_cell
-xb2_2 bit2 ref_n MODE_BAR VSS trim_dac_cell
-xb2_3 bit2 ref_n MODE_BAR VSS trim_dac_cell
-xb1_0 bit1 ref_n MODE_BAR VSS trim_dac_cell
-xb1_1 bit1 ref_n MODE_BAR VSS trim_dac_cell
-xb0_0 bit0 ref_n MODE_BAR VSS trim_dac_cell
-xbalance side2 ref_n MODE_BAR VSS trim_dac_cell $ sixteenth unit on MIRROR at code 0
+xb4_0 bit4 ref_n ref_eco VSS trim_dac_cell
+xb4_1 bit4 ref_n ref_eco VSS trim_dac_cell
+xb4_2 bit4 ref_n ref_eco VSS trim_dac_cell
+xb4_3 bit4 ref_n ref_eco VSS trim_dac_cell
+xb4_4 bit4 ref_n ref_eco VSS trim_dac_cell
+xb4_5 bit4 ref_n ref_eco VSS trim_dac_cell
+xb4_6 bit4 ref_n ref_eco VSS trim_dac_cell
+xb4_7 bit4 ref_n ref_eco VSS trim_dac_cell
+xb4_8 bit4 ref_n ref_eco VSS trim_dac_cell
+xb4_9 bit4 ref_n ref_eco VSS trim_dac_cell
+xb4_10 bit4 ref_n ref_eco VSS trim_dac_cell
+xb4_11 bit4 ref_n ref_eco VSS trim_dac_cell
+xb4_12 bit4 ref_n ref_eco VSS trim_dac_cell
+xb4_13 bit4 ref_n ref_eco VSS trim_dac_cell
+xb4_14 bit4 ref_n ref_eco VSS trim_dac_cell
+xb4_15 bit4 ref_n ref_eco VSS trim_dac_cell
+xb3_0 bit3 ref_n ref_eco VSS trim_dac_cell
+xb3_1 bit3 ref_n ref_eco VSS trim_dac_cell
+xb3_2 bit3 ref_n ref_eco VSS trim_dac_cell
+xb3_3 bit3 ref_n ref_eco VSS trim_dac_cell
+xb3_4 bit3 ref_n ref_eco VSS trim_dac_cell
+xb3_5 bit3 ref_n ref_eco VSS trim_dac_cell
+xb3_6 bit3 ref_n ref_eco VSS trim_dac_cell
+xb3_7 bit3 ref_n ref_eco VSS trim_dac_cell
+xb2_0 bit2 ref_n ref_eco VSS trim_dac_cell
+xb2_1 bit2 ref_n ref_eco VSS trim_dac_cell
+xb2_2 bit2 ref_n ref_eco VSS trim_dac_cell
+xb2_3 bit2 ref_n ref_eco VSS trim_dac_cell
+xb1_0 bit1 ref_n ref_eco VSS trim_dac_cell
+xb1_1 bit1 ref_n ref_eco VSS trim_dac_cell
+xb0_0 bit0 ref_n ref_eco VSS trim_dac_cell
+xbalance side2 ref_n ref_eco VSS trim_dac_cell $ sixteenth unit on MIRROR at code 0
 
 * Steer each bit to one side of stage 1
 * A unit on STAGE1 raises VDD - VSSR. Bit 4 weighs -16 in two's complement,
 * so its units go to MIRROR when it is set, and the two sides differ by twice
 * the code in units. At code 0 each side sinks 16 units, which the load
 * mirror supplies.
-xsteer4_1 side1 trim4_bar bit4 VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 7.3 uA fast, small drop
+xsteer4_1 side1 trim4_bar bit4 VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 6.4 uA fast, small drop
 xsteer4_2 side2 trim4_buf bit4 VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xsteer3_1 side1 trim3_buf bit3 VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xsteer3_2 side2 trim3_bar bit3 VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
