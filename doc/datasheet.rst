@@ -229,8 +229,8 @@ signoff/regulator.toml model``) fits both modes at 0.5 and 10 mA at each
 corner from the run's netlists, writes a .model card per load, and runs the
 model's PSR deck and the transistors' PSR deck side by side. It prints the
 fitted trim step at 10 mA as trim_step_fast_mv and trim_step_eco_mv; at tt
-they came out as 0.959 and 0.971 mV in a ``signoff sim`` run of the model
-bench on the extracted core.
+they came out as 0.948 and 0.977 mV in the CI run of commit d80e22f
+(extracted core, bias reference and trim DAC as schematics).
 
 Output trim
 -----------
@@ -333,7 +333,8 @@ The error amplifier and the pass device are drawn from the kit's PCells by
 layout/draw.py, the idle load by layout/idle_load.py, and the output
 capacitor, 5 rows of 6 cap_cmim units of 69 um, by layout/output_capacitor.py.
 Their areas are the rows area_error_amplifier, area_pass_device and
-area_output_capacitor above. The bias reference is not drawn.
+area_output_capacitor above. The bias reference and the trim DAC are not
+drawn.
 
 The IP holds 167,300 um2 of MIM, under the 174,800 um2 that the kit's DRC
 allows in one GDS with the recommended rules (MIM.gR):
@@ -370,4 +371,20 @@ A chip that carries the IP therefore keeps 7,500 um2 of MIM for itself.
 What is not done
 ----------------
 
-WHAT_NOT_DONE
+The bias reference and the trim DAC are not drawn, so their wiring is
+estimated, not extracted.
+
+The load returning 0.2 us after a release from 10 mA misses 200 mV at the
+slow corners and at ff_hot with VDD at 1.15 V, and the step from 10 uA to
+10 mA misses it at ff_hot with VDD at 1.15 V (rows load_release,
+load_release_low_supply and load_step_from_idle_low_supply, in
+signoff/pending with their figures). Holds of 0.5 and 2 us meet it at every
+corner.
+
+At the extreme trim codes the binding rows move by more than the project's
+rows allow at ss_hot: PSR at 1 MHz by 15.99 dB, at 10 MHz by 1.25 dB, at
+100 kHz in eco mode by 13.39 dB, and the eco phase margin by 4.94 deg. Part
+of each move comes from the output level itself, which any trim moves, and
+the four rows stand in signoff/pending (design notes, "Rejection at the
+extreme trim codes"). Every other row of the specification and of the project
+is met in the run named in the tables.

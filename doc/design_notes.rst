@@ -1062,10 +1062,9 @@ found and fixed in turn:
 The remaining spread is gm1 / ID of the pair, which rises 12 to 17 % at the
 cold corners. A step that tracked it exactly would need a current that falls
 with temperature, which the design does not make. With the units moved above
-the cascodes (next entry) and 72 unit fingers in the diode, the schematic
-sweep reads 0.985 mV (fast) and 0.970 mV (eco) at tt, at least 0.82 mV at
-ff_cold in eco mode, and up to 1.5 mV at ff_hot in eco mode. The CI run gives
-the sign-off's figures on the extracted amplifier.
+the cascodes (next entry), 72 unit fingers in the diode and three more in
+fast mode, the CI run of commit d80e22f reads 0.949 mV (fast) and 0.977 mV
+(eco) at tt, 0.82 mV at ff_cold, and up to 1.52 mV at ff_hot in eco mode.
 
 Trim DAC on the folding nodes
 -----------------------------
@@ -1098,10 +1097,11 @@ with code 0. Two placements of the DAC were run at ss_hot and ff_cold
 #. Units on the folding nodes, with PMOS sources returning their common
    current: PSR at 1 MHz moved 10.7 dB at ss_hot (worst loss 4.8 dB at code
    -16), and the eco phase margin moved 7.3 deg at ff_cold.
-#. Units above the cascodes, as now: PSR at 1 MHz moves 19.1 dB at ss_hot,
-   PSR at 100 kHz in eco mode 11.5 dB, and the eco phase margin 4.9 deg. At
-   ff_cold, fast mode, 10 mA, PSR at 1 MHz reads -42.5, -44.6 and -47.5 dB at
-   codes -16, 0 and +15.
+#. Units above the cascodes, as now: PSR at 1 MHz moves 15.99 dB at ss_hot,
+   PSR at 100 kHz in eco mode 13.39 dB, and the eco phase margin 4.94 deg
+   (CI run of commit d80e22f). At ff_cold, fast mode, 10 mA, PSR at 1 MHz
+   read -42.5, -44.6 and -47.5 dB at codes -16, 0 and +15 in a ``signoff
+   sim`` run before the units were merged into two devices each.
 
 The move is about linear in the code and has the same sign in both
 placements, which points at the imbalance of up to 15 uA that a code sets
@@ -1119,6 +1119,28 @@ so at ss_hot the rows trim_extremes_psr_1mhz, trim_extremes_psr_10mhz and
 trim_extremes_phase_margin cannot be met by any placement of the DAC. The
 part that the DAC adds is not isolated yet, and the four rows stand in
 signoff/pending.
+
+Sign-off time with the trim
+---------------------------
+
+The first CI run with the trim (commit 122ce31, clean clone) was green but
+took 2,290 s, over the 30 minutes that CI aims at. Its regulator rows took
+1,758 s against 630 s before. Two causes were read from the file times of
+its run folders:
+
+#. The trim DAC's 33 units of eight transistors each added 264 devices to
+   every simulation of the macro, and every regulator bench ran about twice
+   as long (the loop bench's 138 runs from about 1,370 to 2,890
+   core-seconds). Each unit is now two multi-finger devices of the same 1 by
+   8 um fingers, and MODE switches the eco fingers at their common gate, so
+   the DAC holds about 90 devices.
+#. The sweep of the codes ran 32 operating points after a reset each, and
+   nearly every one fell back to gmin stepping, 240 s a run. A DC sweep did no
+   better (16 of 32 points fell back). The codes now step up in one
+   transient, one code every 0.6 us with 1 ns edges from pulse sources, and
+   the measurement takes each level in the last 100 ns of its hold and fails
+   when the level still moves there. A run takes about 30 s, with the same
+   figures to 0.15 uV at tt.
 
 Open observations
 -----------------

@@ -37,16 +37,16 @@ MOS, cap_cmim and rppd only and needs no off-chip capacitor.
 ## Results
 
 The figures below come from the whole sign-off run of this release's CI on a
-clean clone (`.ci/run` on commit 6e37631, 2026-12-25), read from its
+clean clone (`.ci/run` on commit d80e22f, 2026-12-25), read from its
 report.json files and its run folders. pass_device, error_amplifier,
 output_capacitor and idle_load end SIGNOFF PASS. The regulator ends SIGNOFF
-OPEN: the five locked rows of the output trim's logic and three of the
-project's own transient rows stand in signoff/pending, and every other row is
-met. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the same
-run's results with the PSR curves, the waveforms and the currents. The error
-amplifier, the pass device, the output capacitor and the idle load are
-simulated from the netlists extracted from their drawn layouts (capacitance
-only). The bias reference is not drawn and is simulated as a schematic, so
+OPEN: seven of the project's own rows are missed and stand in
+signoff/pending, and every other row is met. The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), gives the same run's results with the
+PSR curves, the waveforms, the currents and the trim. The error amplifier,
+the pass device, the output capacitor and the idle load are simulated from the
+netlists extracted from their drawn layouts (capacitance only). The bias
+reference and the trim DAC are not drawn and are simulated as schematics, so
 the sign-off prints every regulator row as "met on the schematic". Each figure
 is the worst value over the five corners (tt, ss_cold, ss_hot, ff_cold,
 ff_hot) and the row's conditions. The model rows come from the Verilog-A
@@ -54,94 +54,104 @@ model, fitted at each corner from the same run's netlists.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| psr_1mhz_fast | at most -26 dB | -40.6 dB | ff_hot, 10 mA, fast |
-| psr_100khz_eco | at most -20 dB | -41.24 dB | ff_hot, 0.5 mA, eco |
-| psr_dc | at most -40 dB | -51.46 dB | ff_hot, 0.5 mA, fast |
-| psr_1mhz_fast_stretch | at most -35 dB | -40.6 dB | ff_hot, 10 mA, fast |
-| phase_margin | at least 45 deg | 46.82 deg | ff_cold, 0.5 mA, fast |
-| cout_ugb | at least 7.6 mF/s | 11.92 mF/s | ff_hot, 10 mA, fast |
-| load_step | at most 200 mV | 149.7 mV | ff_hot, fast |
-| mode_toggle | at most 5 us | 0.05401 us | ss_hot, 5 mA |
-| startup | at most 20 us | 5.937 us | ss_cold, 10 mA, eco |
-| regulation_typical | 0.945 to 0.955 V | 0.9512 V | tt, 0.5 mA, fast |
-| regulation | 0.935 to 0.965 V | 0.953 V | ff_hot, 0.5 mA, fast |
-| mismatch_3sigma | -25 to 25 mV | -6.91 mV | ff_hot, 5 mA, eco, 3sigma of 30 samples |
-| iq_fast | at most 400 uA | 334.9 uA | tt, 0.5 mA, fast |
-| iq_eco | at most 60 uA | 53.36 uA | tt, 0.5 mA, eco |
-| model_agreement | -3 to 3 dB | 0.1699 dB | ss_hot |
-| psr_10mhz_fast (own) | at most -18 dB | -22.72 dB | ff_hot, 10 mA, fast |
-| bias_startup (own) | at most 10 us | 5.133 us | ss_cold, eco ramp=2e-06 |
-| ground_current (own, stretch) | reported | 748.3 uA | ss_cold, 10 mA, fast |
-| psr_10mhz_fast_cancelled (own) | at most -22 dB | -22.72 dB | ff_hot, 10 mA, fast |
-| psr_10mhz_fast_low_supply (own) | at most -18 dB | -27.15 dB | ff_hot, 10 mA, fast, 1.15 V |
-| phase_margin_low_supply (own) | at least 45 deg | 48.53 deg | ff_cold, 0.5 mA, fast, 1.15 V |
-| model_psr_1mhz (own) | at most -26 dB | -40.55 dB | ff_hot |
-| psr_1mhz_fast_cancelled (own) | at most -33 dB | -40.6 dB | ff_hot, 10 mA, fast |
-| model_psr_1mhz_cancelled (own) | at most -33 dB | -40.55 dB | ff_hot |
-| psr_1mhz_fast_light (own) | at most -26 dB | -36.26 dB | ff_hot, 0.5 mA, fast |
-| replica_vds (own, stretch) | reported | 287.3 mV | ff_hot, 10 mA, fast |
-| phase_margin_light_load (own) | at least 45 deg | 50.9 deg | ff_cold, 0.1 mA, fast |
-| phase_margin_minimum_load (own) | at least 45 deg | 51.59 deg | ss_cold, 0.3 mA, fast |
-| load_step_from_idle (own) | at most 200 mV | 185.9 mV | ff_hot, from 10 uA, fast |
-| load_step_from_idle_low_supply (own) | at most 200 mV | 222.9 mV, missed | ff_hot, from 10 uA, fast, 1.15 V |
-| load_step_low_supply (own) | at most 200 mV | 164.6 mV | ff_hot, fast, 1.15 V |
-| load_release (own) | at most 200 mV | 467.4 mV, missed | ss_cold, hold 0.2 us, fast |
-| load_release_low_supply (own) | at most 200 mV | 254.1 mV, missed | ff_hot, hold 0.2 us, fast, 1.15 V |
-| load_blip_ring (own) | at most 1 mV | 4.903e-06 mV | ss_cold, fast, after a release |
-| phase_margin_idle (own) | at least 45 deg | 46.26 deg | ff_cold, 0.45 mA, fast |
-| phase_margin_no_load_mismatch (own) | at least 45 deg | 47.39 deg | ff_hot, 0 mA, fast sample 1 |
-| phase_margin_mismatch (own) | at least 45 deg | 45.75 deg | ff_hot, 0.5 mA, fast sample 22 |
-| regulation_no_load (own) | 0.935 to 0.965 V | 0.9538 V | ff_hot, 0 mA, fast |
-| supply_current_no_load (own, stretch) | reported | 650 uA | ss_hot, 0 mA, fast |
-| idle_load_current (own, stretch) | reported | 6.43 uA | ff_hot, 0.5 mA, fast |
+| psr_1mhz_fast | at most -26 dB | -40.37 dB | ff_hot, 10 mA, fast |
+| psr_100khz_eco | at most -20 dB | -40.93 dB | ff_hot, 0.5 mA, eco |
+| psr_dc | at most -40 dB | -49.14 dB | ff_hot, 0.5 mA, fast |
+| phase_margin | at least 45 deg | 46.57 deg | ff_cold, 0.5 mA, fast |
+| cout_ugb | at least 7.6 mF/s | 11.81 mF/s | ff_hot, 10 mA, fast |
+| load_step | at most 200 mV | 150.4 mV | ff_hot, fast |
+| mode_toggle | at most 5 us | 0.05347 us | ss_hot, 5 mA |
+| startup | at most 20 us | 5.936 us | ss_cold, 10 mA, eco |
+| regulation_typical | 0.945 to 0.955 V | 0.9515 V | tt, 0.5 mA, fast |
+| regulation | 0.935 to 0.965 V | 0.9537 V | ff_hot, 0.5 mA, fast |
+| mismatch_3sigma | -25 to 25 mV | -7.228 mV | ff_hot, 5 mA, eco, 3sigma of 30 samples |
+| iq_fast | at most 400 uA | 358.3 uA | tt, 0.5 mA, fast |
+| iq_eco | at most 60 uA | 56.27 uA | tt, 0.5 mA, eco |
+| model_agreement | -3 to 3 dB | 0.1249 dB | ss_hot |
+| trim_logic_bench | at most 0 | 0 count | tt |
+| trim_logic_reset | at most 0 | 0 count | tt |
+| trim_flow_violations | at most 0 | 0 count | tt |
+| trim_flow_setup_slack | at least 0 ns | 7.06 ns | tt |
+| trim_flow_hold_slack | at least 0 ns | 0.15 ns | tt |
+| psr_10mhz_fast (own) | at most -18 dB | -22.47 dB | ff_hot, 10 mA, fast |
+| bias_startup (own) | at most 10 us | 5.133 us | ss_cold, eco, ramp 2 us |
+| psr_10mhz_fast_cancelled (own) | at most -22 dB | -22.47 dB | ff_hot, 10 mA, fast |
+| psr_10mhz_fast_low_supply (own) | at most -18 dB | -26.72 dB | ff_hot, 10 mA, fast, 1.15 V |
+| phase_margin_low_supply (own) | at least 45 deg | 48.25 deg | ff_cold, 0.5 mA, fast, 1.15 V |
+| model_psr_1mhz (own) | at most -26 dB | -40.32 dB | ff_hot |
+| psr_1mhz_fast_cancelled (own) | at most -33 dB | -40.37 dB | ff_hot, 10 mA, fast |
+| model_psr_1mhz_cancelled (own) | at most -33 dB | -40.32 dB | ff_hot |
+| psr_1mhz_fast_light (own) | at most -26 dB | -35.87 dB | ff_hot, 0.5 mA, fast |
+| phase_margin_light_load (own) | at least 45 deg | 50.74 deg | ff_cold, 0.1 mA, fast |
+| phase_margin_minimum_load (own) | at least 45 deg | 51.06 deg | ss_cold, 0.3 mA, fast |
+| load_step_from_idle (own) | at most 200 mV | 188.8 mV | ff_hot, from 10 uA, fast |
+| load_step_from_idle_low_supply (own) | at most 200 mV | 223.1 mV, missed | ff_hot, from 10 uA, fast, 1.15 V |
+| load_step_low_supply (own) | at most 200 mV | 164.9 mV | ff_hot, fast, 1.15 V |
+| load_release (own) | at most 200 mV | 465.3 mV, missed | ss_cold, hold 0.2 us, fast |
+| load_release_low_supply (own) | at most 200 mV | 251 mV, missed | ff_hot, hold 0.2 us, fast, 1.15 V |
+| load_blip_ring (own) | at most 1 mV | 6.193e-06 mV | ss_cold, fast, after a release |
+| phase_margin_idle (own) | at least 45 deg | 46.04 deg | ff_cold, 0.45 mA, fast |
+| phase_margin_no_load_mismatch (own) | at least 45 deg | 47.89 deg | ff_hot, 0 mA, fast, sample 1 |
+| phase_margin_mismatch (own) | at least 45 deg | 45.97 deg | ff_hot, 0.5 mA, fast, sample 22 |
+| regulation_no_load (own) | 0.935 to 0.965 V | 0.9548 V | ff_hot, 0 mA, fast |
+| trim_step (own) | 0.8 to 1 mV | 0.9769 mV | tt, 5 mA, eco |
+| trim_range_up (own) | at least 12 mV | 12.27 mV | ff_cold, 5 mA, eco |
+| trim_range_down (own) | at least 12 mV | 13.23 mV | ff_cold, 5 mA, fast |
+| trim_monotonic (own) | at least 0.1 mV | 0.7905 mV | ff_cold, 5 mA, fast |
+| trim_trimmed_3sigma (own) | -1 to 1 mV | -0.9582 mV | tt, 5 mA, eco, 3sigma of 30 samples |
+| trim_settling (own) | at most 5 us | 0.01381 us | ff_hot, 5 mA, fast |
+| trim_excursion (own) | at most 1 | 0.9006 | ff_cold, 5 mA, fast |
+| trim_extremes_psr_1mhz (own) | at most 1 dB | 15.99 dB, missed | ss_hot, 10 mA, fast |
+| trim_extremes_psr_10mhz (own) | at most 1 dB | 1.253 dB, missed | ss_hot, 10 mA, fast |
+| trim_extremes_psr_100khz (own) | at most 1 dB | 13.39 dB, missed | ss_hot, 10 mA, eco |
+| trim_extremes_phase_margin (own) | at most 2 deg | 4.939 deg, missed | ss_hot, 10 mA, eco |
+| trim_extremes_iq (own) | at most 2 % | 0.682 % | ff_cold, 0.5 mA, eco |
 
-The stretch row psr_1mhz_fast_stretch is met at every corner and gates
-nothing. The project's own rows come from the design reviews:
-psr_1mhz_fast_cancelled and psr_10mhz_fast_cancelled hold the level that the
-cancellation gives and catch the compensation and output-capacitor faults,
-psr_1mhz_fast_light guards against over-cancelling at light load, the
-low-supply rows hold fast silicon at 1.15 V, the thinnest crossing
-(doc/crossings.rst), and the two model rows hold the model's own PSR at
-1 MHz, which the compensation fault must move.
+The project's own rows come from the design reviews and the issues that
+built each part: the cancelled rows hold the level that the cancellation
+gives and catch the compensation and output-capacitor faults, the low-supply
+rows hold fast silicon at 1.15 V (doc/crossings.rst), the model rows hold the
+model's own PSR at 1 MHz, the light-load and no-load rows hold the loop from
+no load to 10 mA, and the trim rows hold the output trim.
 
-The regulator is stable and regulates from no load to 10 mA. With no load the
-idle load carries the pass current, VDD - VSSR lies between 0.9498 and
-0.9538 V, and the phase margin is at least 50.4 degrees in fast mode and
-57.2 degrees in eco mode; over 30 mismatch samples at ff_hot in fast mode it is
-47.4 degrees at worst. The thinnest light-load margin is 46.3 degrees at
-0.45 mA, ff_cold, fast mode, where the idle load hands over to the load. The
-supply current with no load, the idle load included, is 606 to 650 uA in
-fast mode and 198 to 234 uA in eco mode over the five corners, and at 0.5 mA
-the idle load draws 0.2 to 6.4 uA (6.4 uA at ff_hot in fast mode). At tt it
-adds 1.9 uA to iq_fast and 1.5 uA to iq_eco against the circuit without it.
+The output trim steps VDD - VSSR by 0.949 mV (fast) and 0.977 mV (eco) at tt,
+from 0.82 mV at ff_cold to 1.52 mV at ff_hot in eco mode, and every code step
+raises it (the smallest is 0.79 mV, at ff_cold). The range from code 0 is at
+least -13.2 and +12.3 mV at every corner. The trim search takes 30 mismatch samples at tt
+from three sigma of 5.2 mV (fast) and 5.1 mV (eco) about their means to 0.82
+and 0.88 mV; with the means, the worst bound is -0.958 mV (eco). A code loaded
+through trim_control in d_cosim settles into 0.2 mV of its new level within
+14 ns, and goes at most 0.90 of a step past it (ff_cold). The logic's five
+locked rows are met: no bench failure, no unknown output after reset, no
+route violation, 7.06 ns of setup slack at the slow corner and 0.15 ns of
+hold slack at the fast corner.
 
-Three of the project's transient rows are missed and stand in
-signoff/pending: a load that returns 0.2 us after a release from 10 mA to
-10 uA (load_release, 467.4 mV at ss_cold; load_release_low_supply, 254.1 mV
-at ff_hot and 1.15 V), and the step from 10 uA to 10 mA at ff_hot and 1.15 V
-(load_step_from_idle_low_supply, 222.9 mV). Holds of 0.5 and 2 us and the step
-from 10 uA at every other corner stay within 200 mV. The attempts are in
+Seven of the project's rows are missed and stand in signoff/pending. Three
+are transient rows from the previous release: a load that returns 0.2 us
+after a release from 10 mA to 10 uA (load_release, 465.3 mV at ss_cold;
+load_release_low_supply, 251.0 mV at ff_hot and 1.15 V), and the step from
+10 uA to 10 mA at ff_hot and 1.15 V (load_step_from_idle_low_supply,
+223.1 mV). Four hold the binding rows at the extreme trim codes against code
+0 at ss_hot and ff_cold: PSR at 1 MHz moves 15.99 dB, at 10 MHz 1.25 dB, at
+100 kHz in eco mode 13.39 dB, and the phase margin 4.94 deg, all at ss_hot.
+An ideal shift of the reference by the same ±19 mV already moves PSR at
+1 MHz by 5.8 dB and the eco phase margin by 3.6 deg there, so those rows
+cannot be met by any trim that moves the output. The attempts are in
 [doc/design_notes.rst](doc/design_notes.rst).
 
-The binding rows keep their limits, but the idle load, the switched Cc and
-the stage 1 clamp cost some margin against the previous release (CI run on
-commit c9dfe49): phase_margin falls from 48.23 to 46.82 degrees, psr_1mhz_fast
-from -41.34 to -40.60 dB, psr_10mhz_fast from -23.70 to -22.72 dB (0.72 dB
-inside psr_10mhz_fast_cancelled), and psr_1mhz_fast_light from -36.83 to
--36.26 dB. The extracted amplifier carries the parasitics of the floating
-switched Cc and of the clamp on stage 1, which the schematic does not.
-
-The replica's drain-source voltage, reported by the row replica_vds, is
-151.7 mV against the pass device's 201.3 mV at ss_cold and 10 mA, and 287.3
-against 370.7 mV at ff_hot; at 0.5 mA it is 177.6 against 199.5 mV (ss_cold)
-and 205.5 against 367.0 mV (ff_hot), where the cascode runs in triode.
+The trim costs some margin against the previous release (CI run on commit
+6e37631): iq_fast rises from 334.9 to 358.3 uA and iq_eco from 53.4 to
+56.3 uA, because the load mirror carries the DAC's 16 units on each side;
+phase_margin falls from 46.82 to 46.57 deg, psr_1mhz_fast from -40.60 to
+-40.37 dB, psr_10mhz_fast from -22.72 to -22.47 dB, psr_100khz_eco from
+-41.24 to -40.93 dB, and psr_dc from -51.46 to -49.14 dB.
 
 The drawn blocks have rows of their own, judged on their extracted netlists
 in the same CI run:
 
 | configuration | row | limit | worst |
 |---|---|---|---|
-| error_amplifier | amplifier_stage1_ripple | at most -27 dB | -34.66 dB (ss_hot, fast) |
+| error_amplifier | amplifier_stage1_ripple | at most -27 dB | -34.11 dB (ss_hot, fast) |
 | error_amplifier | amplifier_lu_b | at most 20 um | 6.0 um |
 | error_amplifier | amplifier_wide_metal_spacing | 0 | 0 |
 | pass_device | pass_gain (gm x ro at 10 mA, 0.2 V) | at least 8.2 | 8.45 (ff_hot) |
@@ -154,7 +164,9 @@ in the same CI run:
 
 The four drawn blocks pass the kit's DRC (main and extra rules, with the
 recommended rules on) and match their schematics in LVS. The output
-capacitor's row has no LU.b figure, because the array holds no N+ area.
+capacitor's row has no LU.b figure, because the array holds no N+ area. The
+error amplifier was redrawn with STAGE1 and MIRROR labelled as ports, where
+the trim DAC connects.
 
 | block | size | area | wiring capacitance |
 |---|---|---|---|
@@ -168,7 +180,8 @@ allows in one GDS (MIM.gR): the output capacitor 142,830 um2 (30 units of
 69 um), Cc 15,876 um2 (2 fixed and 2 switched units of 63 um) in the error
 amplifier, the idle load's filter 5,929 um2 (two halves of 77 by 38.5 um, as
 the kit's largest single MIM is 75 by 75 um), and the IBN and IBC hold
-capacitors 2,665 um2 (2 units of 36.5 um) in the bias reference.
+capacitors 2,665 um2 (2 units of 36.5 um) in the bias reference. The trim
+DAC holds no MIM.
 
 ![error amplifier layout](doc/error_amplifier.png)
 
@@ -178,39 +191,21 @@ capacitors 2,665 um2 (2 units of 36.5 um) in the bias reference.
 
 ![idle load layout](doc/idle_load.png)
 
-Other figures of the same run (extracted core):
-
-| figure | value |
-|---|---|
-| ground current at 10 mA, tt | 726 uA fast, 445 uA eco (748 uA worst, ss_cold fast) |
-| shutdown current (EN low, settled) | 0.11 uA at tt, 0.89 uA at worst (ff_hot) |
-| start-up overshoot of VDD - VSSR | 57.2 mV at worst (ff_hot, 0.5 mA, fast) |
-| peak deviation at a mode change, 5 mA | 18.9 mV at worst (ss_hot) |
-| unity-gain frequency at 10 mA, fast | 53.5 MHz (ss_hot) to 84.7 MHz (ff_cold) |
-
-The model's error against the transistors at 1 MHz lies between +0.05 and
-+0.17 dB over the five corners. At 10 MHz it stays within 1.3 dB (-1.24 dB at
-ss_hot), at 100 kHz in eco mode within 0.4 dB, at 0.5 mA within 0.22 dB, and at
-DC in eco mode within 0.2 dB (datasheet, model table). The model has no idle
-load: at 10 mA, where it is fitted, the idle load's PMOS is off, and the block
-draws about 5 uA from VDD for its sense leg (iq bench, tt, schematic).
-
 Planted faults run in every sign-off, each on a patched copy:
 
 | fault | patch | caught by | figure with the fault |
 |---|---|---|---|
-| output_capacitor_to_vss | output capacitor returned to VSS | psr_10mhz_fast_cancelled | -15.56 dB at ss_hot |
-| compensation_cc_transistors | Cc drawn at four times its value | psr_1mhz_fast_cancelled | -30.23 dB at ff_hot |
-| compensation_cc_model | the same patch, model refitted | model_psr_1mhz_cancelled | -30.06 dB at ff_hot |
-| replica_diode | replica's drain tied back to its gate | psr_1mhz_fast_cancelled | -29.27 dB at ss_hot |
-| idle_filter_bypassed | idle load's gate taken ahead of its filter | phase_margin_idle | 22.66 deg at ff_cold, 10 uA, eco (16 of 30 runs below 45) |
+| output_capacitor_to_vss | output capacitor returned to VSS | psr_10mhz_fast_cancelled | -15.43 dB at ss_hot |
+| compensation_cc_transistors | Cc drawn at four times its value | psr_1mhz_fast_cancelled | -30.15 dB at ff_hot |
+| compensation_cc_model | the same patch, model refitted | model_psr_1mhz_cancelled | -29.98 dB at ff_hot |
+| replica_diode | replica's drain tied back to its gate | psr_1mhz_fast_cancelled | -29.15 dB at ss_hot |
+| idle_filter_bypassed | idle load's gate taken ahead of its filter | phase_margin_idle | 22.69 deg at ff_cold, 10 uA, eco (16 of 30 runs below 45) |
+| trim_shadow_every_edge | shadow register loads on every SCK edge | trim_logic_bench | 2945 failures |
 | ties_one_side (pass_device) | substrate ties at one end only | pass_lu_b | 30.7 um |
 
 With the ro path cancelled, neither the capacitor returned to VSS nor four
 times Cc fails the specification's own rows any more (design notes, "Faults
 that the cancellation hides"), so both gate on the project's cancelled rows.
-
-PENDING_PARAGRAPH
 
 ## Ports of ground_regulator
 
@@ -239,6 +234,8 @@ number of unit fingers so that the step stays the same in both modes. Trim
 a part at tt in the mode it will run in: read VDD - VSSR at code 0, divide
 the error by the step, round, and load the code. doc/trim_drift.rst gives
 how far a part trimmed at tt moves at the other corners (`make trim-drift`).
+It was recorded on commit 04e4adf, before each DAC unit's fingers were merged
+into two devices, and has not been run again on this release's commit.
 
 The code comes from trim_control (rtl/trim_control.sv), a serial port in
 the digital domain. It is hardened by the kit's OpenROAD flow, and its
@@ -352,14 +349,14 @@ The sign-off prints logic, liberty, arcs and reference as not applicable.
 |---|---|
 | circuit/ | one subcircuit per block, and ground_regulator.spice, which wires them |
 | benches/ | one ngspice deck per bench; benches/block/ holds the drawn blocks' own benches, benches/model/ the model bench's decks, benches/logic/ the trim logic's and flow's command benches |
-| measure/ | the post scripts that turn each bench's data into figures |
+| measure/ | the post scripts that turn each bench's data into figures; trim_search.py, the trim search's command bench; trim_drift.py, which records the drift of trimmed parts |
 | model/ | ground_regulator.va, the Verilog-A model; fit.py, which fits its parameters; bench.py, the model bench |
 | rtl/ | trim_control.sv, the trim's control logic; its self-checking bench and its reset test |
 | flow/ | trim_control/, the logic's configuration and SDC for OpenROAD-flow-scripts |
 | layout/ | draw.py, which draws the error amplifier and the pass device; idle_load.py, which draws the idle load; output_capacitor.py, which draws the output capacitor; rules.py, which measures LU.b and the wide-metal spacing; plot.py |
 | tests/ | pytest tests of the measurements, the rule script and the datasheet generator; inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and corners, and the pending list |
-| doc/ | the datasheet and its generator, the design review table, the design notes, the crossings and the layout plots |
+| doc/ | the datasheet and its generator, the design review table, the design notes, the crossings, the drift of trimmed parts and the layout plots |
 
 circuit/output_capacitor.spice is generated by circuit/make_output_capacitor.py
 (`make output-capacitor`), and layout/output_capacitor.py draws the array
@@ -367,24 +364,28 @@ from the same constants. doc/error_amplifier.png, doc/pass_device.png,
 doc/output_capacitor.png and doc/idle_load.png are generated by layout/plot.py from the drawn GDS
 (`make plots`). The
 datasheet's PNGs and its tables doc/datasheet_*.rst are generated by
-doc/datasheet.py (`make datasheet`). GDS, the compiled model, extracted
+doc/datasheet.py (`make datasheet`), and doc/trim_drift.rst by measure/trim_drift.py
+(`make trim-drift`). GDS, the compiled model, extracted
 netlists, the compiled logic and waveforms are built in build/ and never
 committed.
 
 ## Continuous integration
 
-.ci/run installs the system packages, then runs `make check`: the pytest
+.ci/run installs the system packages, checks that Icarus Verilog 13,
+ngspice's Icarus shim and OpenROAD-flow-scripts with the ihp-sg13g2 platform
+(FLOW_HOME, by default /opt/orfs/flow) are installed, then runs `make check`: the pytest
 tests, the layouts, and `signoff run` on signoff/pass_device.toml,
 signoff/error_amplifier.toml, signoff/output_capacitor.toml,
 signoff/idle_load.toml and signoff/regulator.toml. Its last lines print
-signoff/pending. The CI run of this release (commit 6e37631, clean clone,
-empty HOME, 8 cores) took 931 s for `make check`, against an aim of 30
-minutes. Its regulator sign-off spent 630 s on its rows and 251 s on its five
-faults, by the sign-off's own count, 14.7 minutes in all. Read from the file
-times of its run folders, the regulator's row runs add up to about 4,960
-core-seconds: the mismatch bench's 300 runs about 1,520 s, the loop bench's
-138 runs about 1,370 s, the start-up bench about 470 s, and the load_blip and
-load_release benches about 500 s together. The longest single runs took
-about 50 to 65 s (the model bench at each corner, one mismatch sample).
-Earlier CI runs of this work, on an earlier 8-core machine and on commits
-that are not in the history, took 1,386 to 1,443 s with the same figures.
+signoff/pending. The CI run of this release (commit d80e22f, clean clone,
+empty HOME, 8 cores) took 1,523 s for `make check`, against an aim of 30
+minutes. Its regulator sign-off spent 1,090 s on its rows and 385 s on its six
+faults, by the sign-off's own count. Read from the file times of its run
+folders, the regulator's row runs add up to about 8,570 core-seconds: the
+loop bench's 138 runs about 1,980 s, the mismatch bench's 300 runs about
+1,860 s, the trim search's 60 runs about 1,280 s, the model bench about
+430 s, the sweep of the trim codes about 350 s, trim_extremes about 250 s and
+the trim bench through the logic about 170 s. The flow run of trim_control
+took about 90 s. The first CI run with the trim (commit 122ce31) took
+2,290 s; doc/design_notes.rst, "Sign-off time with the trim", gives what was
+changed.
