@@ -115,11 +115,18 @@ Electrical characteristics
 --------------------------
 
 Every row of the specification, with the project's own rows, from the whole
-sign-off run named at the head of the table. The worst value is taken over
-the five corners and the row's conditions. "From" says which netlist made the
-figure: the regulator's rows simulate every analog block from the netlist
-extracted from its drawn layout (the extracted core), with the wiring between
-the blocks as the schematic draws it. The macro's own row,
+sign-off run named at the head of the table. A row with a limit gives its
+worst value over the five corners and the row's conditions. A row whose limit
+reads "reported" gates nothing, and gives the smallest and the largest value
+of the run, with where each falls. "From" says which netlist made the figure:
+the regulator's rows simulate every analog block from the netlist extracted
+from its drawn layout (the extracted core), with each device's parallel
+fingers merged into the schematic's devices, and with the wiring between the
+blocks as the schematic draws it. With the pass device's fingers as the
+extractor writes them, one device each, the phase margin reads about 5 deg
+lower: 46.8 against 51.6 deg at ff_cold, fast mode, 0.5 mA, from the loop
+bench on the extracted layout at commit e6969cb (design notes, "Single
+fingers in the extracted netlists"). The macro's own row,
 macro_psr_1mhz_fast, simulates the whole macro extracted, with its straps,
 its routing channel and the hardened trim logic held in reset. The model rows
 come from the Verilog-A model fitted at each corner.

@@ -42,38 +42,40 @@ def test_results_table():
         ".. list-table:: Electrical characteristics, from the test run\n"
         "   :header-rows: 1\n"
         "   :widths: 16 30 12 12 18 12\n\n"
-        + rows(("Row", "Conditions", "Limit", "Worst", "Where", "From"),
-               ("psr_1mhz_fast", "fast mode, 10 mA load", "at most -26", "-31.252 dB",
+        + rows(("Row", "Conditions", "Limit", "Value", "Where", "From"),
+               ("psr_1mhz_fast", "fast mode, 10 mA load", "at most -26", "worst -31.252 dB",
                 "ss_hot iload=0.01 mode=1", TRANSISTORS),
                ("psr_1mhz_fast_stretch", "fast mode, 10 mA load", "at most -35 (stretch)",
-                "-31.252 dB", "ss_hot iload=0.01 mode=1", TRANSISTORS),
+                "worst -31.252 dB", "ss_hot iload=0.01 mode=1", TRANSISTORS),
                ("regulation", "VDD - VSSR, both modes, 0.5 and 10 mA load",
-                "at least 0.935, at most 0.965", "0.95372 V", "ff_hot iload=0.0005 mode=1",
+                "at least 0.935, at most 0.965", "worst 0.95372 V", "ff_hot iload=0.0005 mode=1",
                 TRANSISTORS),
                ("trim_logic_bench", "trim logic bench mismatches", "", "not measured",
                 "there is no [[bench]] named trim_logic yet", TRANSISTORS),
                ("ground_current", "VDD pin current at 10 mA load, reported",
-                "reported (stretch)", "895.42 uA", "ss_cold iload=0.01 mode=1", TRANSISTORS),
-               ("model_psr_1mhz", "model, fast mode, 1 MHz", "at most -26", "-31.19 dB",
+                "reported (stretch)", "539.81 to 895.42 uA",
+                "smallest at tt iload=0.01 mode=0; largest at ss_cold iload=0.01 mode=1",
+                TRANSISTORS),
+               ("model_psr_1mhz", "model, fast mode, 1 MHz", "at most -26", "worst -31.19 dB",
                 "ss_hot", MODEL),
                ("area_pass_device", "bounding box of the pass device, reported",
                 "reported (stretch)", "1483.2 um2", "pass_device", "drawn layout"),
                ("error_amplifier: amplifier_stage1_ripple", "stage 1 ripple at 1 MHz",
-                "at most -27", "-36.504 dB", "ss_hot iload=0.01 mode=0", "extracted layout"),
-               ("error_amplifier: amplifier_lu_b", "LU.b distance", "at most 20", "6.02 um",
+                "at most -27", "worst -36.504 dB", "ss_hot iload=0.01 mode=0", "extracted layout"),
+               ("error_amplifier: amplifier_lu_b", "LU.b distance", "at most 20", "worst 6.02 um",
                 "tt", "extracted layout"),
-               ("pass_device: pass_gain", "gm x ro at 10 mA", "at least 8.2", "8.4512",
+               ("pass_device: pass_gain", "gm x ro at 10 mA", "at least 8.2", "worst 8.4512",
                 "ff_hot", "extracted layout"),
                ("output_capacitor: capacitor_error", "extracted against schematic",
-                "at least -5, at most 5", "0.16 %", "ff_hot", "extracted layout"),
-               ("idle_load: idle_load_lu_b", "LU.b distance", "at most 20", "6.001 um", "tt",
+                "at least -5, at most 5", "worst 0.16 %", "ff_hot", "extracted layout"),
+               ("idle_load: idle_load_lu_b", "LU.b distance", "at most 20", "worst 6.001 um", "tt",
                 "extracted layout"),
                ("bias_reference: bias_current_error", "bias currents against the schematic",
-                "at most 10", "0.58 %", "ff_hot", "extracted layout"),
+                "at most 10", "worst 0.58 %", "ff_hot", "extracted layout"),
                ("trim_dac: trim_dac_step_error", "step against the schematic",
-                "at least -5, at most 5", "-0.53 %", "tt", "extracted layout"),
+                "at least -5, at most 5", "worst -0.53 %", "tt", "extracted layout"),
                ("ground_regulator: macro_psr_1mhz_fast", "PSR at 1 MHz on the macro", "at most -26",
-                "-40.216 dB", "ff_hot iload=0.01 mode=1", "extracted macro")))
+                "worst -40.216 dB", "ff_hot iload=0.01 mode=1", "extracted macro")))
     assert datasheet.results_table(RUN, NAME, CONFIGS) == expected
 
 
@@ -135,6 +137,24 @@ def test_worst_is_the_largest_in_either_order(tmp_path, first, second, where):
     assert datasheet.worst_of(str(tmp_path), "iq", "iq_ua") == (2.5, where)
 
 
+@pytest.mark.parametrize("records", [[(2.5, "a"), (-1.0, "b"), (0.5, "c")],
+                                     [(0.5, "c"), (2.5, "a"), (-1.0, "b")]])
+def test_reported_row_gives_the_range_in_any_order(records):
+    row = {"unit": "mV"}
+    assert datasheet.stretch_cells(row, 0.5, records) == (
+        "-1 to 2.5 mV", "smallest at b; largest at a")
+
+
+def test_reported_row_of_one_value_gives_it():
+    assert datasheet.stretch_cells({"unit": "um2"}, 7.0, [(7.0, "cell")]) == ("7 um2", "cell")
+
+
+def test_stretch_row_with_a_limit_gives_the_reports_worst():
+    row = {"unit": "dB", "max": -35}
+    records = [(-38.7, "ff_cold"), (-31.2, "ss_hot"), (-35.0, "tt")]
+    assert datasheet.stretch_cells(row, -31.2, records) == ("worst -31.2 dB", "ss_hot")
+
+
 # Broken runs
 
 FAULTS = {
@@ -149,12 +169,11 @@ FAULTS = {
     "unreadable row": ("replace", "pass_device/report.json", "(at least 8.2) at", "at least 8.2,",
                        DatasheetError, "cannot read row pass_gain"),
     "missing stretch figure": ("replace", "regulator/report.json",
-                               '"spec.ground_current": 895.4213,', "",
+                               '"spec.ground_current": 539.81,', "",
                                DatasheetError, "no figure spec.ground_current in the report"),
-    # Only a row of another name gives the figure, at ff_hot
-    "stretch figure in no run": ("replace", "regulator/spec/values.csv", "mode=1,895.4213",
-                                 "mode=1,895.5", DatasheetError,
-                                 "no run of ground_current gives 895.4213"),
+    "stretch figure in no run": ("replace", "regulator/spec/values.csv", "mode=0,539.81",
+                                 "mode=0,539.9", DatasheetError,
+                                 "no run of ground_current gives 539.81"),
     "garbled values.csv": ("replace", "regulator/spec/values.csv", "mode=1,895.4213",
                            "mode=1;895.4213", DatasheetError, "line 6 is not 'row,where,value"),
     "missing model figure": ("replace", "regulator/spec/model/ff_hot/command.log",
