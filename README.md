@@ -43,8 +43,9 @@ output_capacitor, idle_load, bias_reference, trim_dac and the whole macro,
 ground_regulator, end SIGNOFF PASS. The regulator ends SIGNOFF OPEN: seven of
 the project's own rows are missed and stand in signoff/pending, and every
 other row is met. The datasheet, [doc/datasheet.rst](doc/datasheet.rst),
-gives the same run's results with the PSR curves, the waveforms, the
-currents, the trim and the layout. Every analog block is drawn, and the
+gives the results of the CI run of commit b784a82, whose row figures are the
+same as this run's, with the PSR curves, the waveforms, the currents, the
+trim and the layout. Every analog block is drawn, and the
 regulator's rows are met on the extracted core: each block is simulated from
 the netlist extracted from its layout (capacitance only), with its parallel
 fingers merged into the schematic's devices, and the blocks are wired as
