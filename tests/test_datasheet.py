@@ -171,6 +171,7 @@ FAULTS = {
     "missing stretch figure": ("replace", "regulator/report.json",
                                '"spec.ground_current": 539.81,', "",
                                DatasheetError, "no figure spec.ground_current in the report"),
+    # Only a row of another name gives the figure, at tt
     "stretch figure in no run": ("replace", "regulator/spec/values.csv", "mode=0,539.81",
                                  "mode=0,539.9", DatasheetError,
                                  "no run of ground_current gives 539.81"),
